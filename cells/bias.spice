@@ -1,0 +1,2 @@
+.subckt bias ENI ENB IVCO ILO IMIX IDRV VDD VSS
+.ends

@@ -1,0 +1,2 @@
+.subckt divider INP INN RST CK VDD VSS
+.ends

@@ -1,0 +1,2 @@
+.subckt lfsr CK RST D DB VDD VSS
+.ends

@@ -1,0 +1,2 @@
+.subckt lo_buffer INP INN ENI ENB IBIAS LOP LON VDD VSS
+.ends

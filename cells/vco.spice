@@ -1,0 +1,2 @@
+.subckt vco VTUNE ENI ENB KICK IBIAS OUTP OUTN VDD VSS
+.ends

@@ -1,0 +1,61 @@
+Block interfaces
+================
+
+Every block is one subcircuit in ``cells/NAME.spice``. The top level
+``cells/transmitter.spice`` wires them together with the net names below.
+Port order is fixed; the benches and the top level rely on it.
+
+Ports
+-----
+
+========== ====================================================== =====================================
+Cell       Ports (in order)                                       Notes
+========== ====================================================== =====================================
+enable     EN KEY ENI ENB KICK RST RSTB KEYON KEYOFF VDD VSS      all CMOS levels
+bias       ENI ENB IVCO ILO IMIX IDRV VDD VSS                     current outputs, sourced from VDD
+vco        VTUNE ENI ENB KICK IBIAS OUTP OUTN VDD VSS             OUTP/OUTN are the tank nodes
+lo_buffer  INP INN ENI ENB IBIAS LOP LON VDD VSS                  INP/INN on the tank nodes
+divider    INP INN RST CK VDD VSS                                 INP/INN on the tank nodes
+lfsr       CK RST D DB VDD VSS                                    D is stage 15
+core       LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV RFOUT      mixer, key_switch and driver
+           VDD VSS
+========== ====================================================== =====================================
+
+Top-level nets
+--------------
+
+========= ============ ==========================================================
+Net       Driven by    Meaning
+========= ============ ==========================================================
+eni, enb  enable       buffered EN and its complement
+kick      enable       one-shot pulse that fires the VCO kick device, after the VCO tail is up
+rst, rstb enable       divider reset and LFSR seed load; high while EN is low and
+                       until the release delay after EN has passed
+keyon     enable       KEY and not rst: drives the key switch series devices
+keyoff    enable       complement of keyon: drives the key switch shunt device
+ivco      bias         reference current into the VCO's mirror diode (100 uA)
+ilo       bias         reference current into the LO buffer's mirror diode (50 uA)
+imix      bias         reference current into the mixer's mirror diode (100 uA)
+idrv      bias         reference current into the driver's mirror diode (200 uA)
+tankp/n   vco          tank nodes, 4 GHz
+lop, lon  lo_buffer    LO into the mixer's lower pair
+ck        divider      chip clock, 1 GHz
+d, db     lfsr         chip data and complement into the mixer quad gates
+========= ============ ==========================================================
+
+Timing conventions
+------------------
+
+* While EN is low, every block draws leakage only and every node sits at a rail.
+* The kick fires once the VCO tail current is up.
+* RST falls after the VCO swing is full (release), at most 18 ns after EN at
+  every corner.
+* CK is high while RST is high. Its first rising edge after the release comes
+  one full chip period (four VCO periods) later, and the LFSR shifts on every
+  rising edge of CK. Chip 1 is therefore stage 15 of the seed, held from the
+  release to the first rising edge.
+* The LFSR holds the seed while RST is high, stages 1 to 15 =
+  1 1 1 0 1 0 0 1 1 0 0 1 0 0 1. On each rising edge of CK stage 1 takes
+  stage 14 XOR stage 15, and stage k takes stage k-1.
+* KEYON is low until the release, so every burst starts spread, and the
+  wake-up time includes the release delay.
