@@ -1,0 +1,1 @@
+"""Gazmit transmitter: reference sequence, measurements and spectrum model."""

@@ -1,0 +1,273 @@
+"""Figures of the benches, computed from their records."""
+import numpy as np
+
+from .waveform import MeasureError, uniform
+
+LOAD_OHM = 50.0
+
+
+# EDGES AND FREQUENCY
+
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level, by linear interpolation."""
+    values = np.asarray(values) - level
+    if rising:
+        index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    else:
+        index = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
+    fraction = values[index] / (values[index] - values[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def enable_time(time, enable):
+    """The first rising crossing of the enable record through its mid level."""
+    level = 0.5 * (np.max(enable) + np.min(enable))
+    if np.max(enable) - np.min(enable) < 0.2:
+        raise MeasureError("enable never switches")
+    edges = crossings(time, enable, level)
+    if edges.size == 0:
+        raise MeasureError("enable never rises")
+    return float(edges[0])
+
+
+def frequency(time, signal, start, stop, min_cycles=8):
+    """Mean frequency from rising zero crossings between start and stop."""
+    keep = (time >= start) & (time <= stop)
+    edges = crossings(time[keep], signal[keep], 0.0)
+    if edges.size < min_cycles + 1:
+        raise MeasureError(f"only {edges.size} zero crossings between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ENVELOPES AND START TIME
+
+def windowed_rms(time, signal, width, start=None):
+    """RMS over consecutive windows of the given width; returns window ends and values."""
+    start = time[0] if start is None else start
+    ends = np.arange(start + width, time[-1] + 1e-15, width)
+    values = []
+    for end in ends:
+        keep = (time >= end - width) & (time <= end)
+        if np.count_nonzero(keep) < 4:
+            raise MeasureError("record too coarse for the envelope window")
+        segment_time = time[keep]
+        segment = signal[keep]
+        values.append(np.sqrt(np.trapezoid(segment ** 2, segment_time) / (segment_time[-1] - segment_time[0])))
+    return ends, np.array(values)
+
+
+def settle_time(ends, envelope, band_db=None, band_ratio=None, tail=10e-9, drift_db=None, drift_ratio=None,
+                floor=None):
+    """Last entry into the band around the mean of the last `tail` seconds.
+
+    Fails when that mean is under the floor, when it still moves between the two halves of the
+    tail by more than the drift limit, or when the last window is outside the band.
+    """
+    final_window = ends >= ends[-1] - tail
+    if np.count_nonzero(final_window) < 4:
+        raise MeasureError("record shorter than the settling window")
+    final = float(np.mean(envelope[final_window]))
+    if floor is not None and final < floor:
+        raise MeasureError(f"final value {final:.4g} is under the floor {floor:.4g}")
+    half = ends[-1] - tail / 2
+    first_half = np.mean(envelope[final_window & (ends < half)])
+    second_half = np.mean(envelope[final_window & (ends >= half)])
+    if final <= 0 or first_half <= 0 or second_half <= 0:
+        raise MeasureError("final value is not positive")
+    if drift_db is not None and abs(20 * np.log10(second_half / first_half)) > drift_db:
+        raise MeasureError(f"still moving: {20 * np.log10(second_half / first_half):+.3f} dB over the last "
+                           f"{tail * 1e9:.0f} ns")
+    if drift_ratio is not None and abs(second_half / first_half - 1) > drift_ratio:
+        raise MeasureError(f"still moving: {100 * (second_half / first_half - 1):+.2f} % over the last "
+                           f"{tail * 1e9:.0f} ns")
+    with np.errstate(divide="ignore"):
+        if band_db is not None:
+            outside = np.abs(20 * np.log10(np.maximum(envelope, 1e-30) / final)) > band_db
+        else:
+            outside = np.abs(envelope / final - 1) > band_ratio
+    if outside[-1]:
+        raise MeasureError("the last window lies outside the band")
+    last_out = np.nonzero(outside)[0]
+    return float(ends[last_out[-1]]) if last_out.size else float(ends[0]), final
+
+
+def oscillator_start(time, differential, enable_at, window=1e-9, floor_peak=0.6):
+    """VCO start: last entry into 1 dB of the amplitude of the last 10 ns (DR11)."""
+    ends, rms = windowed_rms(time, differential, window)
+    amplitude = rms * np.sqrt(2)
+    settled, final = settle_time(ends, amplitude, band_db=1.0, drift_db=0.1, floor=floor_peak)
+    return settled - enable_at, final
+
+
+def reference_start(time, current, enable_at, floor, window=0.1e-9):
+    """Bias start: last entry into 1 % of the mean of the last 10 ns (DR11)."""
+    ends = np.arange(time[0] + window, time[-1] + 1e-15, window)
+    sampled = np.interp(ends, time, current)
+    settled, final = settle_time(ends, sampled, band_ratio=0.01, drift_ratio=0.01, floor=floor)
+    return settled - enable_at, final
+
+
+# CARRIER PHASORS
+
+def phasor(time, signal, omega, start, stop):
+    """Complex amplitude at omega over [start, stop], by trapezoidal integration."""
+    keep = (time >= start) & (time <= stop)
+    t = time[keep]
+    if t.size < 16:
+        raise MeasureError("phasor window holds too few points")
+    integrand = signal[keep] * np.exp(-1j * omega * t)
+    return 2 * np.trapezoid(integrand, t) / (t[-1] - t[0])
+
+
+def relative_phasor(time, signal, reference, start, stop):
+    """Phasor of signal relative to the reference oscillator's own phasor, over whole reference cycles."""
+    keep = (time >= start) & (time <= stop)
+    edges = crossings(time[keep], reference[keep], 0.0)
+    if edges.size < 9:
+        raise MeasureError("the reference oscillator has too few cycles in the window")
+    omega = 2 * np.pi * (edges.size - 1) / (edges[-1] - edges[0])
+    reference_phasor = phasor(time, reference, omega, edges[0], edges[-1])
+    if abs(reference_phasor) == 0:
+        raise MeasureError("the reference oscillator is flat")
+    envelope = np.sqrt(np.mean(reference[(time >= edges[0]) & (time <= edges[-1])] ** 2))
+    return phasor(time, signal, omega, edges[0], edges[-1]) / reference_phasor, envelope, omega
+
+
+def carrier_figures(high, low, off, start, stop, max_drift_db=0.05):
+    """Suppression and on/off ratio from three records of (time, rfout, vco differential)."""
+    phasors = {}
+    envelopes = {}
+    for name, (time, rfout, vco) in (("high", high), ("low", low), ("off", off)):
+        phasors[name], envelopes[name], _ = relative_phasor(time, rfout, vco, start, stop)
+    drift = 20 * np.log10(envelopes["high"] / envelopes["low"])
+    if abs(drift) > max_drift_db:
+        raise MeasureError(f"the VCO envelope differs by {drift:+.3f} dB between the data runs")
+    difference = abs(phasors["high"] - phasors["low"])
+    total = abs(phasors["high"] + phasors["low"])
+    if difference == 0 or abs(phasors["off"]) == 0:
+        raise MeasureError("a carrier phasor is zero")
+    suppression = 20 * np.log10(difference / max(total, 1e-30))
+    on_off = 20 * np.log10(abs(phasors["high"]) / abs(phasors["off"]))
+    return suppression, on_off
+
+
+# BURST: CHIPS, ENVELOPE, BAND POWER
+
+def chip_edges(time, clock, after):
+    """Rising edges of the chip clock after the given time, with the median period."""
+    level = 0.5 * (np.max(clock) + np.min(clock))
+    if np.max(clock) - np.min(clock) < 0.2:
+        raise MeasureError("the chip clock never switches")
+    edges = crossings(time, clock, level)
+    edges = edges[edges > after]
+    if edges.size < 3:
+        raise MeasureError("the chip clock has fewer than three rising edges")
+    return edges, float(np.median(np.diff(edges)))
+
+
+def chip_phasors(time, rfout, vco, edges, period):
+    """Correlation of RFOUT with the VCO (I) and its quadrature (Q) in the middle half of each chip."""
+    step = np.median(np.diff(time))
+    grid, rf = uniform(time, rfout, step)
+    _, carrier = uniform(time, vco, step)
+    omega = 2 * np.pi / np.median(np.diff(crossings(grid, carrier, 0.0)))
+    quadrature = np.gradient(carrier, grid) / omega
+    values = []
+    for end in edges:
+        keep = (grid >= end - 0.75 * period) & (grid <= end - 0.25 * period)
+        if np.count_nonzero(keep) < 4:
+            raise MeasureError("chip window holds too few points")
+        values.append(np.sum(rf[keep] * carrier[keep]) + 1j * np.sum(rf[keep] * quadrature[keep]))
+    return np.array(values)
+
+
+def recover_chips(values, reference):
+    """Chip decisions after one carrier-phase alignment per burst against the known sequence."""
+    reference = np.asarray(reference)
+    count = min(len(values), len(reference))
+    signs = 2.0 * reference[:count] - 1.0
+    rotation = np.sum(values[:count] * signs)
+    if abs(rotation) == 0:
+        raise MeasureError("no carrier in the chip windows")
+    aligned = np.real(values[:count] * np.exp(-1j * np.angle(rotation)))
+    return (aligned > 0).astype(int)
+
+
+def leading_matches(decided, reference):
+    matches = 0
+    for got, want in zip(decided, reference):
+        if got != want:
+            break
+        matches += 1
+    return matches
+
+
+def chip_envelope(time, rfout, edges, period, enable_at):
+    """RMS of RFOUT over whole chip periods, extended back to enable; returns (starts, rms, index of chip 1)."""
+    first = edges[0]
+    earlier = int(np.floor((first - period - enable_at) / period))
+    starts = np.concatenate([first - period * np.arange(earlier + 1, 1, -1), edges - period])
+    values = []
+    for start in starts:
+        keep = (time >= start) & (time <= start + period)
+        if np.count_nonzero(keep) < 4:
+            raise MeasureError("chip period holds too few points")
+        values.append(np.sqrt(np.trapezoid(rfout[keep] ** 2, time[keep]) / (time[keep][-1] - time[keep][0])))
+    return starts, np.array(values), earlier
+
+
+def wake_time(starts, envelope, chip_one, enable_at, final_chips=(60, 100), band_db=1.0):
+    """Time from enable to the first chip after which every chip stays within 1 dB of final, and its index."""
+    first, last = final_chips
+    if chip_one + last > len(envelope):
+        raise MeasureError(f"the burst holds fewer than {last} chips")
+    final = np.mean(envelope[chip_one + first - 1:chip_one + last])
+    if final <= 0:
+        raise MeasureError("no output in the final chips")
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(np.maximum(envelope[:chip_one + last], 1e-30) / final)
+    outside = np.nonzero(np.abs(level) > band_db)[0]
+    index = outside[-1] + 1 if outside.size else 0
+    if index >= chip_one + last:
+        raise MeasureError(f"chip {last} lies outside {band_db} dB of final")
+    return float(starts[index] - enable_at), float(final), int(index)
+
+
+def band_power_dbm(time, rfout, start, stop, low=3.5e9, high=4.5e9, load=LOAD_OHM):
+    """Power of RFOUT into the load between low and high, from a rectangular-window FFT."""
+    if stop - start < 10e-9:
+        raise MeasureError("band power window shorter than 10 ns")
+    step = np.median(np.diff(time[(time >= start) & (time <= stop)]))
+    grid = np.arange(start, stop, step)
+    samples = np.interp(grid, time, rfout)
+    spectrum = np.fft.rfft(samples)
+    frequencies = np.fft.rfftfreq(grid.size, step)
+    power = 2 * np.abs(spectrum) ** 2 / grid.size ** 2 / load
+    power[0] /= 2
+    in_band = power[(frequencies >= low) & (frequencies <= high)].sum()
+    if in_band <= 0:
+        raise MeasureError("no power in the band")
+    return 10 * np.log10(in_band / 1e-3)
+
+
+def mean_between(time, values, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"no samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+# SLEEP
+
+def idle_current(time, current, disable_at, tolerance=0.05):
+    """Mean supply current over the last 1 us, checked against the mean over 1 to 2 us after EN falls (DR10)."""
+    if time[-1] - disable_at < 3.9e-6:
+        raise MeasureError("the record ends less than 3.9 us after enable falls")
+    early = mean_between(time, current, disable_at + 1e-6, disable_at + 2e-6)
+    late = mean_between(time, current, time[-1] - 1e-6, time[-1])
+    if late <= 0:
+        raise MeasureError(f"the idle current is not positive ({late:.3g} A)")
+    if abs(early / late - 1) > tolerance:
+        raise MeasureError(f"idle current still moving: {early * 1e6:.3f} uA over 1 to 2 us, {late * 1e6:.3f} uA "
+                           "over the last 1 us")
+    return late

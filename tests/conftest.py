@@ -1,0 +1,58 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from gazmit import prbs  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_wrdata(path, time, vectors):
+    """Writes a record in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    names = list(vectors)
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + names) + "\n")
+        for row in zip(time, *[vectors[name] for name in names]):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+class Burst:
+    """A synthetic burst: 4 GHz VCO, 1 GHz chip clock from a release time, BPSK at RFOUT."""
+
+    def __init__(self, chips=None, enable=2e-9, release=12e-9, ramp_end=None, amplitude=0.3, phase=1.1,
+                 delay=120e-12, stop=125e-9, step=5e-12, vdd=1.2, supply=0.015):
+        self.enable = enable
+        self.release = release
+        self.time = np.arange(0, stop, step)
+        t = self.time
+        omega = 2 * np.pi * 4e9
+        count = int((stop - release) / 1e-9) + 2
+        self.chips = prbs.chips(count) if chips is None else np.asarray(chips)
+        index = np.clip(np.floor((t - release - delay) / 1e-9).astype(int), 0, len(self.chips) - 1)
+        sign = 2.0 * self.chips[index] - 1.0
+        envelope = np.where(t < release, 0.0, amplitude)
+        if ramp_end is not None:
+            envelope = envelope * np.clip((t - release) / (ramp_end - release), 0.0, 1.0)
+        self.rfout = envelope * sign * np.cos(omega * t + phase)
+        self.tankp = 0.6 + 0.4 * np.cos(omega * t)
+        self.tankn = 0.6 - 0.4 * np.cos(omega * t)
+        clock_phase = np.mod(t - release, 1e-9)
+        self.ck = np.where(t < release, vdd, np.where(clock_phase < 0.5e-9, vdd, 0.0))
+        self.en = np.where(t < enable, 0.0, vdd)
+        self.isup = np.full_like(t, supply)
+        self.vsup = np.full_like(t, vdd)
+
+    def write(self, path):
+        return write_wrdata(path, self.time, {
+            "v(en)": self.en, "v(rfout)": self.rfout, "v(tankp)": self.tankp, "v(tankn)": self.tankn,
+            "v(ck)": self.ck, "isup": self.isup, "v(vsup)": self.vsup})
+
+
+@pytest.fixture
+def burst_factory():
+    return Burst

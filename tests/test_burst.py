@@ -1,0 +1,113 @@
+import numpy as np
+import pytest
+
+from gazmit import measure, post, prbs
+from gazmit.waveform import MeasureError
+
+from conftest import write_wrdata
+
+
+def run_burst(tmp_path, burst, capsys):
+    burst.write(tmp_path / "burst.txt")
+    code = post.main(["burst", "--dir", str(tmp_path)])
+    out = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.out.splitlines())
+    return code, {name: float(value) for name, value in figures.items()}, out.err
+
+
+def test_correct_burst_reads_100_chips(tmp_path, burst_factory, capsys):
+    code, figures, _ = run_burst(tmp_path, burst_factory(), capsys)
+    assert code == 0
+    assert figures["chips_matched"] == 100
+
+
+@pytest.mark.parametrize("flipped", [1, 2, 37, 100])
+def test_one_flipped_chip_reads_the_chips_before_it(tmp_path, burst_factory, capsys, flipped):
+    chips = prbs.chips(120).copy()
+    chips[flipped - 1] ^= 1
+    code, figures, _ = run_burst(tmp_path, burst_factory(chips=chips), capsys)
+    assert code == 0
+    assert figures["chips_matched"] == flipped - 1
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.6, np.pi, -2.5])
+def test_carrier_phase_is_aligned_once(tmp_path, burst_factory, capsys, phase):
+    code, figures, _ = run_burst(tmp_path, burst_factory(phase=phase), capsys)
+    assert figures["chips_matched"] == 100
+
+
+def test_data_one_chip_late_fails(tmp_path, burst_factory, capsys):
+    code, figures, _ = run_burst(tmp_path, burst_factory(delay=1.12e-9), capsys)
+    assert figures["chips_matched"] < 5
+
+
+def test_wake_time_of_a_ramp(tmp_path, burst_factory, capsys):
+    # The envelope reaches 1 dB below final (0.891) at 12 + 0.891 * 6 = 17.3 ns, so the first chip
+    # wholly within 1 dB starts on the next chip boundary after that.
+    burst = burst_factory(release=12e-9, ramp_end=18e-9)
+    code, figures, _ = run_burst(tmp_path, burst, capsys)
+    assert code == 0
+    assert 15.0 <= figures["wake_ns"] <= 17.0
+    assert abs(figures["release_ns"] - 10.0) < 0.05
+
+
+def test_wake_time_counts_from_enable(tmp_path, burst_factory, capsys):
+    early = run_burst(tmp_path, burst_factory(enable=2e-9, release=12e-9), capsys)[1]
+    late = run_burst(tmp_path, burst_factory(enable=6e-9, release=12e-9), capsys)[1]
+    assert early["wake_ns"] == pytest.approx(late["wake_ns"] + 4.0, abs=0.05)
+    assert early["wake_ns"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_band_power_and_supply_power(tmp_path, burst_factory, capsys):
+    # 0.3 V peak into 50 ohm is 0.9 mW, and about 75 % of a spread burst lies in 3.5 to 4.5 GHz.
+    code, figures, _ = run_burst(tmp_path, burst_factory(amplitude=0.3, supply=0.015, vdd=1.2), capsys)
+    assert figures["band_power_dbm"] == pytest.approx(10 * np.log10(0.9 * 0.75), abs=0.4)
+    assert figures["power_mw"] == pytest.approx(18.0, rel=0.01)
+    half = run_burst(tmp_path, burst_factory(amplitude=0.15), capsys)[1]
+    assert figures["band_power_dbm"] - half["band_power_dbm"] == pytest.approx(6.02, abs=0.05)
+
+
+def test_band_power_of_tones():
+    time = np.arange(0, 40e-9, 2e-12)
+    in_band = 0.316228 * np.cos(2 * np.pi * 4e9 * time)
+    assert measure.band_power_dbm(time, in_band, 5e-9, 35e-9) == pytest.approx(0.0, abs=0.05)
+    edge = 0.316228 * np.cos(2 * np.pi * 4.4e9 * time)
+    assert measure.band_power_dbm(time, edge, 5e-9, 35e-9) == pytest.approx(0.0, abs=0.1)
+    outside = 0.316228 * np.cos(2 * np.pi * 2e9 * time) + 1e-4 * np.cos(2 * np.pi * 4e9 * time)
+    assert measure.band_power_dbm(time, outside, 5e-9, 35e-9) < -60
+
+
+def test_burst_without_chip_clock_fails(tmp_path, burst_factory, capsys):
+    burst = burst_factory()
+    burst.ck = np.full_like(burst.time, 1.2)
+    code, figures, err = run_burst(tmp_path, burst, capsys)
+    assert code != 0 and not figures
+    assert "chip clock" in err
+
+
+def test_short_burst_fails(tmp_path, burst_factory, capsys):
+    code, figures, err = run_burst(tmp_path, burst_factory(stop=80e-9), capsys)
+    assert code != 0 and not figures
+
+
+def test_missing_record_fails(tmp_path, capsys):
+    assert post.main(["burst", "--dir", str(tmp_path)]) != 0
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_missing_vector_fails(tmp_path, capsys):
+    time = np.arange(0, 1e-9, 1e-11)
+    write_wrdata(tmp_path / "burst.txt", time, {"v(rfout)": time, "v(ck)": time})
+    assert post.main(["burst", "--dir", str(tmp_path)]) != 0
+    assert "no vector" in capsys.readouterr().err
+
+
+def test_recover_chips_needs_a_carrier():
+    with pytest.raises(MeasureError):
+        measure.recover_chips(np.zeros(100, dtype=complex), prbs.chips(100))
+
+
+def test_leading_matches():
+    assert measure.leading_matches([1, 0, 1, 1], [1, 0, 1, 1]) == 4
+    assert measure.leading_matches([1, 0, 0, 1], [1, 0, 1, 1]) == 2
+    assert measure.leading_matches([0, 0, 1, 1], [1, 0, 1, 1]) == 0

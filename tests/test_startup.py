@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from gazmit import measure, post
+from gazmit.waveform import MeasureError
+
+from conftest import write_wrdata
+
+TIME = np.arange(0, 45e-9, 2e-12)
+
+
+def tank(amplitude, frequency=4e9):
+    return 0.6 + 0.5 * amplitude * np.cos(2 * np.pi * frequency * TIME), \
+        0.6 - 0.5 * amplitude * np.cos(2 * np.pi * frequency * TIME)
+
+
+def rising(start, tau, final=1.0):
+    return final * np.where(TIME < start, 0.0, 1 - np.exp(-(TIME - start) / tau))
+
+
+def run_tuning(tmp_path, capsys, low, high):
+    for label, (amplitude, frequency) in (("low", low), ("high", high)):
+        positive, negative = tank(amplitude, frequency)
+        en = np.where(TIME < 2e-9, 0.0, 1.2)
+        write_wrdata(tmp_path / f"tuning_{label}.txt", TIME, {"v(en)": en, "v(outp)": positive, "v(outn)": negative})
+    code = post.main(["tuning", "--dir", str(tmp_path)])
+    out = capsys.readouterr()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in out.out.splitlines())}
+    return code, figures, out.err
+
+
+def test_tuning_reads_both_frequencies_and_the_start(tmp_path, capsys):
+    code, figures, _ = run_tuning(tmp_path, capsys, (rising(4e-9, 1e-9), 3.7e9), (rising(3e-9, 2e-9), 4.3e9))
+    assert code == 0
+    assert figures["f_low_ghz"] == pytest.approx(3.7, abs=0.002)
+    assert figures["f_high_ghz"] == pytest.approx(4.3, abs=0.002)
+    # 1 dB below final is 0.891, reached 2.2 time constants after the start: 3 + 4.4 = 7.4 ns from 2 ns.
+    assert 5.4 <= figures["start_ns"] <= 6.6
+
+
+def test_tuning_orders_low_and_high_whichever_run_they_come_from(tmp_path, capsys):
+    code, figures, _ = run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9), 4.25e9), (rising(3e-9, 1e-9), 3.75e9))
+    assert figures["f_low_ghz"] == pytest.approx(3.75, abs=0.002)
+    assert figures["f_high_ghz"] == pytest.approx(4.25, abs=0.002)
+
+
+def test_decaying_ring_fails(tmp_path, capsys):
+    decay = 2 * np.exp(-np.maximum(TIME - 3e-9, 0) / 8e-9)
+    code, figures, err = run_tuning(tmp_path, capsys, (decay, 4e9), (rising(3e-9, 1e-9), 4e9))
+    assert code != 0 and not figures
+
+
+def test_flat_tank_fails(tmp_path, capsys):
+    code, figures, err = run_tuning(tmp_path, capsys, (np.zeros_like(TIME), 4e9), (rising(3e-9, 1e-9), 4e9))
+    assert code != 0 and not figures
+
+
+def test_still_rising_tank_fails(tmp_path, capsys):
+    code, figures, err = run_tuning(tmp_path, capsys, (rising(3e-9, 30e-9, 4.0), 4e9), (rising(3e-9, 1e-9), 4e9))
+    assert code != 0 and "moving" in err
+
+
+def test_small_swing_under_the_floor_fails(tmp_path, capsys):
+    code, figures, err = run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9, 0.4), 4e9), (rising(3e-9, 1e-9), 4e9))
+    assert code != 0 and "floor" in err
+
+
+def run_bias(tmp_path, capsys, reference, tails=(), design_ua=100):
+    vectors = {"v(en)": np.where(TIME < 2e-9, 0.0, 1.2), "iref": reference}
+    vectors.update({f"itail{index}": tail for index, tail in enumerate(tails)})
+    write_wrdata(tmp_path / "bias.txt", TIME, vectors)
+    code = post.main(["bias", "--dir", str(tmp_path), "--design-ua", str(design_ua)])
+    out = capsys.readouterr()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in out.out.splitlines())}
+    return code, figures, out.err
+
+
+def test_bias_start_of_an_exponential(tmp_path, capsys):
+    # 1 % of final is reached 4.6 time constants after the start: 2.5 + 4.6 = 7.1 ns, 5.1 ns after enable.
+    code, figures, _ = run_bias(tmp_path, capsys, rising(2.5e-9, 1e-9, 100e-6), [rising(3e-9, 2e-9, 8e-3)])
+    assert code == 0
+    assert figures["start_ns"] == pytest.approx(5.1, abs=0.15)
+    assert figures["reference_ua"] == pytest.approx(100, rel=0.001)
+    assert figures["tail1_start_ns"] == pytest.approx(1 + 2 * 4.605, abs=0.2)
+
+
+def test_bias_stuck_at_zero_fails(tmp_path, capsys):
+    code, figures, err = run_bias(tmp_path, capsys, np.zeros_like(TIME))
+    assert code != 0 and "floor" in err
+
+
+def test_bias_under_the_floor_fails(tmp_path, capsys):
+    code, figures, err = run_bias(tmp_path, capsys, rising(2.5e-9, 1e-9, 70e-6))
+    assert code != 0 and "floor" in err
+
+
+def test_bias_still_rising_fails(tmp_path, capsys):
+    code, figures, err = run_bias(tmp_path, capsys, rising(2.5e-9, 40e-9, 300e-6))
+    assert code != 0 and "moving" in err
+
+
+def test_settle_time_picks_the_last_entry():
+    ends = np.arange(1, 41) * 1e-9
+    envelope = np.ones(40)
+    envelope[[3, 12]] = 0.5
+    settled, final = measure.settle_time(ends, envelope, band_db=1.0)
+    assert settled == pytest.approx(13e-9)
+    envelope = np.ones(40)
+    envelope[[12, 3]] = 0.5
+    assert measure.settle_time(ends, envelope, band_db=1.0)[0] == pytest.approx(13e-9)
+
+
+def test_record_without_enable_needs_the_enable_time(tmp_path, capsys):
+    positive, negative = tank(rising(3e-9, 1e-9))
+    for label in ("low", "high"):
+        write_wrdata(tmp_path / f"tuning_{label}.txt", TIME, {"v(outp)": positive, "v(outn)": negative})
+    assert post.main(["tuning", "--dir", str(tmp_path)]) != 0
+    assert "enable" in capsys.readouterr().err
+    assert post.main(["tuning", "--dir", str(tmp_path), "--enable-ns", "2"]) == 0
