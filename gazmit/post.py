@@ -105,7 +105,7 @@ def burst(args):
         "chips_matched": measure.leading_matches(decided, reference),
         "chips_read": len(decided),
         "wake_ns": wake * 1e9,
-        "release_ns": (edges[0] - period - at) * 1e9,
+        "chip1_start_ns": (edges[0] - period - at) * 1e9,
         "envelope_mv": final * 1e3,
         "band_power_dbm": measure.band_power_dbm(time, rfout, band_start, band_stop),
         "power_mw": power * 1e3,

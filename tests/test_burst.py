@@ -48,7 +48,7 @@ def test_wake_time_of_a_ramp(tmp_path, burst_factory, capsys):
     code, figures, _ = run_burst(tmp_path, burst, capsys)
     assert code == 0
     assert 15.0 <= figures["wake_ns"] <= 17.0
-    assert abs(figures["release_ns"] - 10.0) < 0.05
+    assert abs(figures["chip1_start_ns"] - 10.0) < 0.05
 
 
 def test_wake_time_counts_from_enable(tmp_path, burst_factory, capsys):

@@ -71,6 +71,7 @@ dc vg 0 {sign * vdd} {sign * 0.01}
     text += "wrdata out.txt " + " ".join(f"p{i}" for i in range(len(OP_NAMES))) + "\n.endc\n.end\n"
     run_deck(folder, "gmid", text)
     rows = read_wrdata(folder / "out.txt", len(OP_NAMES))
+    gate = gate_capacitance(folder, corner, device, length_um)
     table = []
     for index, (ids, gm, gds, cgg, vth, vdss) in enumerate(rows):
         vgs = index * 0.01
@@ -81,13 +82,42 @@ dc vg 0 {sign * vdd} {sign * 0.01}
             "vgs": round(vgs, 3),
             "id_ua_per_um": ids / WIDTH_UM * 1e6,
             "gm_id": gm / ids,
-            "ft_ghz": gm / (2 * 3.14159265 * cgg) / 1e9 if cgg > 0 else 0.0,
-            "cgg_ff_per_um": cgg / WIDTH_UM * 1e15,
+            "ft_ghz": gm / (2 * 3.14159265 * float(gate(vgs))) / 1e9,
+            "cgg_ff_per_um": float(gate(vgs)) / WIDTH_UM * 1e15,
             "gds_us_per_um": gds / WIDTH_UM * 1e6,
             "vth": abs(vth),
             "vdsat": abs(vdss),
         })
     return table
+
+
+def gate_capacitance(folder, corner, device, length_um, step=0.05):
+    """Cgg from the imaginary part of the gate current in an .ac run at 1 GHz, as a function of |Vgs|.
+
+    The PSP operating-point cgg of the kit's subcircuit reads about four times low at L = 0.13 um
+    against this measurement, so the tables take the gate capacitance from the AC current.
+    """
+    import numpy as np
+    model, vdd, temp = CORNERS[corner]
+    sign = -1 if device == "pmos" else 1
+    points = np.arange(0.0, vdd + 1e-9, step)
+    text = f"""gate capacitance {device} L={length_um}u at {corner}
+.lib {PDK}/models/cornerMOSlv.lib {model}
+.temp {temp}
+vd d 0 {sign * vdd / 2}
+vg g 0 dc 0 ac 1
+x1 d g 0 0 sg13_lv_{device} w={WIDTH_UM}u l={length_um}u as={WIDTH_UM * 0.34}p ad={WIDTH_UM * 0.34}p ps={2 * (WIDTH_UM + 0.34)}u pd={2 * (WIDTH_UM + 0.34)}u
+.control
+"""
+    for index, vgs in enumerate(points):
+        text += (f"alter vg dc={sign * vgs:.4f}\nac lin 1 1e9 1e9\n"
+                 f"let cap = abs(imag(vg#branch))/(2*3.14159265*1e9)\necho cap $&cap\n")
+    text += ".endc\n.end\n"
+    out = run_deck(folder, "cgg", text)
+    values = np.array([float(line.split()[1]) for line in out.splitlines() if line.startswith("cap ")])
+    if values.size != points.size or not np.all(values > 0):
+        sys.exit(f"tables: gate capacitance unreadable for {device} L={length_um} at {corner}")
+    return lambda vgs: np.interp(vgs, points, values)
 
 
 def delay_table(folder, corner):

@@ -1,0 +1,82 @@
+Gazmit carrier: VCO, LO buffer and core with the data held, three 32 ns runs at a 5 ps print step
+.param dhigh=1 keyon=1
+
+* SUPPLY
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+
+* CONTROL INPUTS
+* Kit inverters on a supply of their own give EN, KEY and the held data their real edges.
+vctl vctl 0 {vdd}
+ven_in en_in 0 pulse({vdd} 0 2n 100p 100p 1 2)
+xinv_en en en_in vctl 0 sg13g2_inv_1
+vkey_in key_in 0 {vdd*(1-keyon)}
+xinv_key key key_in vctl 0 sg13g2_inv_1
+vd_in d_in 0 {vdd*(1-dhigh)}
+xinv_d d d_in vctl 0 sg13g2_inv_1
+vdb_in db_in 0 {vdd*dhigh}
+xinv_db db db_in vctl 0 sg13g2_inv_1
+vtune_in vtune_in 0 0.6
+rtune vtune_in vtune 1k
+
+* CELLS
+* The VCO's OUTP and OUTN are ports, so no node xvco.outp exists, and the records carry tankp and tankn.
+xenable en key eni enb kick rst rstb keyon keyoff vdd 0 enable
+xbias eni enb ivco ilo imix idrv vdd 0 bias
+xvco vtune eni enb kick ivco tankp tankn vdd 0 vco
+xlo tankp tankn eni enb ilo lop lon vdd 0 lo_buffer
+xcore lop lon d db keyon keyoff eni enb imix idrv rfout vdd 0 core
+xdiv tankp tankn rst ck vdd 0 divider  ; the tank's other load
+cw_ck ck 0 4f
+
+* ROUTING
+cw_tankp tankp 0 8f  ; tank to LO buffer and divider, 60 um of M5
+cw_tankn tankn 0 8f
+cw_lop lop 0 6f  ; LO buffer to mixer, 50 um of M4
+cw_lon lon 0 6f
+cw_d d 0 10f  ; data to the mixer quad, 80 um of M3
+cw_db db 0 10f
+
+* OUTPUT LOAD
+xpad rfout bondpad
+cpad rfout 0 0.2p  ; pad capacitance, the kit's bondpad model is empty
+xesd_vdd vdd rfout 0 diodevdd_2kv
+xesd_vss vdd rfout 0 diodevss_2kv
+rload rfout 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(tankp) v(tankn) v(xcore.gp) v(xcore.mixp)
+
+* DATA HIGH, KEY ON
+tran 5p 32n
+wrdata carrier_high.txt v(rfout) v(tankp) v(tankn)
+* Carrier at the driver gates and across the mixer-to-gate network, projected on the tank
+* voltage and its derivative so that no frequency has to be assumed.
+linearize v(xcore.gp) v(xcore.mixp) v(tankp) v(tankn)
+let on = time ge 25n
+let ref = v(tankp) - v(tankn)
+let quad = deriv(ref)
+let a_ref = sqrt(2*mean(on*ref*ref)/mean(on))
+let a_quad = sqrt(2*mean(on*quad*quad)/mean(on))
+let gate = sqrt((mean(on*v(xcore.gp)*ref)/mean(on*ref*ref)*a_ref)^2 + (mean(on*v(xcore.gp)*quad)/mean(on*quad*quad)*a_quad)^2)
+let mixer = sqrt((mean(on*v(xcore.mixp)*ref)/mean(on*ref*ref)*a_ref)^2 + (mean(on*v(xcore.mixp)*quad)/mean(on*quad*quad)*a_quad)^2)
+let v_driver_gate_db = db(gate)
+let network_db = db(gate/mixer)
+print v_driver_gate_db network_db
+
+* DATA LOW, KEY ON
+alterparam dhigh=0
+reset
+tran 5p 32n
+wrdata carrier_low.txt v(rfout) v(tankp) v(tankn)
+
+* DATA HIGH, KEY OFF
+alterparam dhigh=1
+alterparam keyon=0
+reset
+tran 5p 32n
+wrdata carrier_off.txt v(rfout) v(tankp) v(tankn)
+.endc
+.end

@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each entry is a failure met while building the circuits, with the figure that showed it, its
+cause and the fix. Runs named "scratch" used a plain ngspice deck with the block and its real
+neighbours before the whole transmitter existed.
+
+VCO and varactor
+----------------
+
+DC-coupled complementary stack at 1.08 V
+   With both cross-coupled pairs DC coupled over an NMOS tail, the tail kept under 2 mV of Vds
+   at ss_cold and carried 0.03 to 0.10 mA instead of 2 mA, so the start-up margin was 0.27 to
+   0.63 (0.82 to 1.07 at ss_hot). The NMOS Vgs and the PMOS Vsg together took the whole supply.
+   We moved the tail to a PMOS at the top and AC coupled the PMOS gates to VSS through rppd.
+   The margin is now 2.4 to 3.0 over the corners (scratch tuning runs).
+
+Frequency drift from the varactor gate return
+   A 2.5 kohm return with 4.7 pF of coupling gave a 14 ns time constant, and the frequency
+   drifted from 3.88 to 3.44 GHz between 8 and 44 ns after EN as the varactor gates followed
+   the tank common-mode step. We went to 2.9 pF, 1.2 kohm and L = 1 um varactors (about 5 ns,
+   settled by 25 ns).
+
+Hold switches on the varactor gates
+   NMOS holds on the varactor gates stretched the tank common-mode rise to about 4 ns because
+   the tail had to charge the coupling capacitors, and an off NMOS on a node that swings below
+   VSS conducts. We dropped them.
+
+Top of the tuning range at ff_hot
+   At VTUNE 0.2 V the swing reaches the varactor's inversion edge at the low ff threshold, so
+   the top edge was only 4.27 GHz (20 MHz of margin). We re-centred the coil from 2.5 to 2.42 nH,
+   which gives 4.34 GHz.
+
+Kick before the tail was up at ss_cold
+   At ss_cold the tank common mode reaches its working level only 4.5 ns after EN, so a kick
+   at 3 ns had decayed and the start took 11.75 ns. We doubled the VCO's mirror current into
+   its PMOS diode (200 to 400 uA) to bring the start to 9.75 ns.
+
+svaricap transient at 85 C
+   The thick-oxide varactor stopped with "timestep too small" in its well diode at 85 C. The
+   varactor testbench computes the large-signal capacitance from .ac runs instead.
+
+Bias reference
+--------------
+
+Vgs/R core in triode at 1.08 V
+   The core node sat at 1.065 V, which put the PMOS mirror in triode, so the reference gave 15
+   to 16 uA at both slow corners against 23 uA at tt. We widened the PMOS and added a 40 um
+   follower.
+
+Slow start-up
+   A weak pull-up on the start node overshot to 375 uA and took 29 to 33 ns to settle within
+   1 %. The start node now rests at VDD with an ENI-gated pull-down and a core lift, which gives
+   6 to 11.5 ns.
+
+Start-up that latched
+   2 um start-up devices held the reference at 414 uA at ss_cold. We went back to 1 um.
+
+Sizing tables
+-------------
+
+Gate capacitance read from the operating point
+   The first tables took Cgg from the PSP operating-point value of the kit's subcircuit, which
+   reads 0.39 fF/um at L = 0.13 um against 1.62 fF/um from the gate current of an .ac run at
+   Vgs = Vds = 0.6 V (tt). The first core, sized from it, gave 76 mV at RFOUT (-12.4 dBm of
+   carrier) at tt. The tables now take Cgg from an .ac run at 1 GHz at every bias point.
