@@ -1,5 +1,5 @@
-Gazmit carrier: VCO, LO buffer and core with the data held, three 32 ns runs at a 5 ps print step
-.param dhigh=1 keyon=1
+Gazmit carrier: VCO, LO buffer and core with the data held high (44 ns, key off from 32 ns) and low (32 ns), 10 ps print step
+.param dhigh=1
 
 * SUPPLY
 vsup vsup 0 {vdd}
@@ -10,7 +10,7 @@ rsup vsup vdd 1
 vctl vctl 0 {vdd}
 ven_in en_in 0 pulse({vdd} 0 2n 100p 100p 1 2)
 xinv_en en en_in vctl 0 sg13g2_inv_1
-vkey_in key_in 0 {vdd*(1-keyon)}
+vkey_in key_in 0 pulse(0 {vdd} 32n 100p 100p 1 2)  ; key off at 32 ns for the on/off window
 xinv_key key key_in vctl 0 sg13g2_inv_1
 vd_in d_in 0 {vdd*(1-dhigh)}
 xinv_d d d_in vctl 0 sg13g2_inv_1
@@ -49,13 +49,13 @@ set wr_singlescale
 set wr_vecnames
 save v(rfout) v(tankp) v(tankn) v(xcore.gp) v(xcore.mixp)
 
-* DATA HIGH, KEY ON
-tran 5p 32n
+* DATA HIGH, KEY OFF AFTER 32 NS
+tran 10p 44n
 wrdata carrier_high.txt v(rfout) v(tankp) v(tankn)
 * Carrier at the driver gates and across the mixer-to-gate network, projected on the tank
 * voltage and its derivative so that no frequency has to be assumed.
 linearize v(xcore.gp) v(xcore.mixp) v(tankp) v(tankn)
-let on = time ge 25n
+let on = (time ge 25n) and (time le 32n)
 let ref = v(tankp) - v(tankn)
 let quad = deriv(ref)
 let a_ref = sqrt(2*mean(on*ref*ref)/mean(on))
@@ -67,16 +67,10 @@ let network_db = db(gate/mixer)
 print v_driver_gate_db network_db
 
 * DATA LOW, KEY ON
+* The same stimulus up to 32 ns, so both data runs share the phasor window.
 alterparam dhigh=0
 reset
-tran 5p 32n
+tran 10p 32n
 wrdata carrier_low.txt v(rfout) v(tankp) v(tankn)
-
-* DATA HIGH, KEY OFF
-alterparam dhigh=1
-alterparam keyon=0
-reset
-tran 5p 32n
-wrdata carrier_off.txt v(rfout) v(tankp) v(tankn)
 .endc
 .end

@@ -1,2 +1,113 @@
+* TSPC STAGES
+* CK is held high in reset, so the static set or clear of y loads the seed and
+* pulling x low keeps the first latch at a rail.
+.subckt lfsr_stage_one D CK RST RSTB Q O VDD VSS
+xp1 a D VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; near minimum for 1 GHz, CK to D 0.44 ns at ss
+xp2 x CK a VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; same as p1
+xn1 x D VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u  ; single NMOS against the PMOS pair
+xp3 y CK VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; precharge
+xn2 y x c VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; evaluate stack
+xn3 c CK VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; same as n2
+xp4 O y VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; output stage
+xn4 O CK e VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; evaluate stack
+xn5 e y VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; same as n4
+xqp Q O VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; static output, drives the next stage and the XOR
+xqn Q O VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrx x RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; reset hold only
+xry y RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; sets y, so Q = 1 while CK is high
+cw_a a VSS 0.2f  ; wire, M1 stub
+cw_x x VSS 0.4f  ; wire, 5 um of M1
+cw_y y VSS 0.5f  ; wire, 6 um of M1
+cw_c c VSS 0.2f  ; wire, M1 stub
+cw_e e VSS 0.2f  ; wire, M1 stub
+cw_o O VSS 0.5f  ; wire, 6 um of M1
+cw_q Q VSS 1.5f  ; wire, 15 um of M2 to the next stage
+.ends lfsr_stage_one
+
+.subckt lfsr_stage_zero D CK RST RSTB Q O VDD VSS
+xp1 a D VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; near minimum for 1 GHz, CK to D 0.44 ns at ss
+xp2 x CK a VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; same as p1
+xn1 x D VSS VSS sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u  ; single NMOS against the PMOS pair
+xp3 y CK VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; precharge
+xn2 y x c VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; evaluate stack
+xn3 c CK VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; same as n2
+xp4 O y VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; output stage
+xn4 O CK e VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; evaluate stack
+xn5 e y VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; same as n4
+xqp Q O VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; static output, drives the next stage and the XOR
+xqn Q O VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrx x RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; reset hold only
+xry y RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; clears y, so Q = 0 while CK is high
+cw_a a VSS 0.2f  ; wire, M1 stub
+cw_x x VSS 0.4f  ; wire, 5 um of M1
+cw_y y VSS 0.5f  ; wire, 6 um of M1
+cw_c c VSS 0.2f  ; wire, M1 stub
+cw_e e VSS 0.2f  ; wire, M1 stub
+cw_o O VSS 0.5f  ; wire, 6 um of M1
+cw_q Q VSS 1.5f  ; wire, 15 um of M2 to the next stage
+.ends lfsr_stage_zero
+
 .subckt lfsr CK RST D DB VDD VSS
-.ends
+xrbp rstb RST VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives eight 0.5 um set devices
+xrbn rstb RST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* FEEDBACK, stage 14 xor stage 15
+xxp1 xa q14 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; complex gate, PMOS pairs twice the NMOS
+xxp2 xa q15 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same as xp1
+xxp3 d1 o14 xa VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same as xp1
+xxp4 d1 q15b xa VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same as xp1
+xxn1 d1 q14 xb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; series pairs, 1 um each
+xxn2 xb q15 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; same as xn1
+xxn3 d1 o14 xc VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; same as xn1
+xxn4 xc q15b VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; same as xn1
+
+* SHIFT REGISTER, seed 111010011001001
+xs1 d1 CK RST rstb q1 o1 VDD VSS lfsr_stage_one
+xs2 q1 CK RST rstb q2 o2 VDD VSS lfsr_stage_one
+xs3 q2 CK RST rstb q3 o3 VDD VSS lfsr_stage_one
+xs4 q3 CK RST rstb q4 o4 VDD VSS lfsr_stage_zero
+xs5 q4 CK RST rstb q5 o5 VDD VSS lfsr_stage_one
+xs6 q5 CK RST rstb q6 o6 VDD VSS lfsr_stage_zero
+xs7 q6 CK RST rstb q7 o7 VDD VSS lfsr_stage_zero
+xs8 q7 CK RST rstb q8 o8 VDD VSS lfsr_stage_one
+xs9 q8 CK RST rstb q9 o9 VDD VSS lfsr_stage_one
+xs10 q9 CK RST rstb q10 o10 VDD VSS lfsr_stage_zero
+xs11 q10 CK RST rstb q11 o11 VDD VSS lfsr_stage_zero
+xs12 q11 CK RST rstb q12 o12 VDD VSS lfsr_stage_one
+xs13 q12 CK RST rstb q13 o13 VDD VSS lfsr_stage_zero
+xs14 q13 CK RST rstb q14 o14 VDD VSS lfsr_stage_zero
+xs15 q14 CK RST rstb q15 o15 VDD VSS lfsr_stage_one
+* Stage 15 is built twice. The copy takes the complement of stage 14 and holds
+* the complement of the seed bit, so D and DB come from matched paths.
+xs15b o14 CK RST rstb q15b o15b VDD VSS lfsr_stage_zero
+
+* OUTPUT DRIVERS
+xda1p da q15 VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; FO3
+xda1n da q15 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xda2p D da VDD VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; 80 fF of quad gates plus wire, 20-80 % edge 68 ps at ss_hot
+xda2n D da VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdb1p dbb q15b VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; same as da1
+xdb1n dbb q15b VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdb2p DB dbb VDD VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as da2
+xdb2n DB dbb VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* The TSPC output rises one gate later than it falls, so a weak cross-coupled
+* pair holds back the early driver until the late one arrives.
+xxcap dbb da VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; weak against da1 and db1
+xxcan dbb da VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xxcbp da dbb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same as xca
+xxcbn da dbb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WIRES
+cw_rstb rstb VSS 4f  ; wire, 40 um of M2 along the register
+cw_xa xa VSS 0.3f  ; wire, M1 stub
+cw_xb xb VSS 0.2f  ; wire, M1 stub
+cw_xc xc VSS 0.2f  ; wire, M1 stub
+cw_d1 d1 VSS 2f  ; wire, 20 um of M2 back to stage 1
+cw_o14 o14 VSS 1f  ; wire, 10 um of M2
+cw_da da VSS 0.5f  ; wire, 6 um of M1
+cw_dbb dbb VSS 0.5f  ; wire, 6 um of M1
+cw_d D VSS 5f  ; wire, 50 um of M2 to the mixer quad
+cw_db DB VSS 5f  ; wire, 50 um of M2 to the mixer quad
+cw_ck CK VSS 15f  ; wire, 150 um of M2 along the register
+cw_rst RST VSS 15f  ; wire, 150 um of M2 along the register
+.ends lfsr

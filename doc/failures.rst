@@ -64,3 +64,43 @@ Gate capacitance read from the operating point
    reads 0.39 fF/um at L = 0.13 um against 1.62 fF/um from the gate current of an .ac run at
    Vgs = Vds = 0.6 V (tt). The first core, sized from it, gave 76 mV at RFOUT (-12.4 dBm of
    carrier) at tt. The tables now take Cgg from an .ac run at 1 GHz at every bias point.
+
+Mixer, key switch, driver and LO buffer
+---------------------------------------
+
+Current split of the plan
+   With a 3.5 mA mixer tail and a 9.5 mA driver pair, RFOUT was 0.12 V at tt and 0.09 V at
+   ss_hot (about -12 dBm of band power at ss_hot). Only one side of the common-source pair
+   drives RFOUT, so we let only that side carry current (6.7 mA at tt) and kept the other as a
+   gate-load dummy with drain and source on VSS. The current saved went to the mixer tail
+   (5.4 mA) and the LO buffer (2 mA).
+
+LO common mode too low at ss_cold
+   At VDD - 0.33 V the mixer tail kept only 0.06 V at ss_cold and 66 % of its current, and
+   RFOUT was 70 mV. The LO common mode is now VDD - 0.2 to 0.3 V, the LO pair works as a triode
+   switch, and the LO pair and quad are 64 um wide.
+
+Off LO device conducting at ff_hot
+   With the LO low at 0.90 V against a tail at 0.37 V the off LO device still conducted and
+   RFOUT fell to 0.10 V. The LO buffer now swings 2 mA in 300 ohm, which gives 0.16 to 0.18 V.
+
+Driver gates charged from the reference alone
+   With 200 uA charging the coupling capacitors the driver gate was at 0.587 V at 10 ns
+   against 0.66 V final. IDRV is scaled by 1.5 in the driver, and source followers lift the
+   gates until the replica passes a sense device. The first sense was a weak inverter and took
+   3 ns to turn the followers on, so an inverter pair now follows it.
+
+LO buffer bias from ILO
+   Through 5.7 kohm from ILO the LO common mode was 0.23 V at 8 ns against 0.30 V final. The
+   LO buffer gates are now biased from an rppd divider at 0.79 VDD (0.7 ns).
+
+Mirror finger mismatch
+   A 4.2 um replica against 10 um fingers gave 5.76 mA in the driver instead of 4.75 mA, and
+   the LO tail gave 1.72 mA instead of 1.5 mA. Every mirror now uses equal finger widths.
+   Tails at L = 0.2 um gave 13 to 15 % less than their finger ratio at 0.23 to 0.25 V of Vds,
+   so their finger counts are set from the simulated current.
+
+Switch common mode from a divider
+   With the switch nodes held at 0.18 V by an rppd divider they settled with a 7 ns time
+   constant after the key turned on. The switch nodes now return to VSS, and KEYOFF clamps
+   hold them there while the key is off and until the release.

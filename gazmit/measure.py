@@ -133,12 +133,18 @@ def relative_phasor(time, signal, reference, start, stop):
     return phasor(time, signal, omega, edges[0], edges[-1]) / reference_phasor, envelope, omega
 
 
-def carrier_figures(high, low, off, start, stop, max_drift_db=0.05):
-    """Suppression and on/off ratio from three records of (time, rfout, vco differential)."""
+def carrier_figures(high, low, start, stop, off_start, off_stop, off=None, max_drift_db=0.05):
+    """Suppression and on/off ratio from records of (time, rfout, vco differential).
+
+    The data-high and data-low records share one window. The key-off phasor is taken in its own
+    window, from the off record where one is given, else from the tail of the data-high record.
+    """
     phasors = {}
     envelopes = {}
-    for name, (time, rfout, vco) in (("high", high), ("low", low), ("off", off)):
+    for name, (time, rfout, vco) in (("high", high), ("low", low)):
         phasors[name], envelopes[name], _ = relative_phasor(time, rfout, vco, start, stop)
+    time, rfout, vco = high if off is None else off
+    phasors["off"], _, _ = relative_phasor(time, rfout, vco, off_start, off_stop)
     drift = 20 * np.log10(envelopes["high"] / envelopes["low"])
     if abs(drift) > max_drift_db:
         raise MeasureError(f"the VCO envelope differs by {drift:+.3f} dB between the data runs")

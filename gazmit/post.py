@@ -77,12 +77,16 @@ def bias(args):
 def carrier(args):
     run = folder(args)
     records = []
-    for label in ("high", "low", "off"):
+    for label in ("high", "low"):
         table = read_wrdata(run / f"carrier_{label}.txt")
         names = tail_vectors(table, 3)
         records.append((table["time"], table[names[0]], table[names[1]] - table[names[2]]))
+    if records[0][0][-1] < args.off_window_ns[1] * 1e-9 * 0.999:
+        raise MeasureError("the data-high record ends before the key-off window")
     suppression, on_off = measure.carrier_figures(*records, start=args.window_ns[0] * 1e-9,
-                                                  stop=args.window_ns[1] * 1e-9)
+                                                  stop=args.window_ns[1] * 1e-9,
+                                                  off_start=args.off_window_ns[0] * 1e-9,
+                                                  off_stop=args.off_window_ns[1] * 1e-9)
     return {"suppression_db": suppression, "on_off_db": on_off}
 
 
@@ -133,7 +137,9 @@ def main(argv=None):
     parser.add_argument("--enable-ns", type=float, help="enable edge, where the record has no v(en)")
     parser.add_argument("--design-ua", type=float, default=100.0, help="bias: design reference current")
     parser.add_argument("--floor-v", type=float, default=0.6, help="tuning: least differential peak amplitude")
-    parser.add_argument("--window-ns", type=float, nargs=2, default=(25.0, 32.0), help="carrier: phasor window")
+    parser.add_argument("--window-ns", type=float, nargs=2, default=(25.0, 32.0), help="carrier: data window")
+    parser.add_argument("--off-window-ns", type=float, nargs=2, default=(37.0, 44.0),
+                        help="carrier: key-off window of the data-high record")
     args = parser.parse_args(argv)
     try:
         figures = BENCHES[args.bench](args)

@@ -6,12 +6,16 @@ from gazmit.waveform import MeasureError
 
 from conftest import write_wrdata
 
-TIME = np.arange(0, 32e-9, 5e-12)
+TIME = np.arange(0, 44e-9, 5e-12)
+KEY_FALL = 32e-9
 LEAK = 10 ** (-30 / 20)
 
 
-def record(data, frequency=4e9, gain=0.3, leak=LEAK, ramp_db=0.0, vco_ramp_db=None, key=1.0, phase=0.7):
+def record(data, frequency=4e9, gain=0.3, leak=LEAK, ramp_db=0.0, vco_ramp_db=None, key=1.0, phase=0.7,
+           isolation=0.01):
+    """Data held high (+1) or low (-1); the key opens the switch at `key` and falls to `isolation` at 32 ns."""
     omega = 2 * np.pi * frequency
+    key = np.where(TIME < KEY_FALL, key, isolation)
     ramp = 10 ** (ramp_db / 20 * (TIME / TIME[-1]))
     vco_ramp = ramp if vco_ramp_db is None else 10 ** (vco_ramp_db / 20 * (TIME / TIME[-1]))
     vco = vco_ramp * np.cos(omega * TIME)
@@ -22,8 +26,7 @@ def record(data, frequency=4e9, gain=0.3, leak=LEAK, ramp_db=0.0, vco_ramp_db=No
 def figures(low_vco_ramp_db=None, **options):
     high = record(+1, **options)
     low = record(-1, vco_ramp_db=low_vco_ramp_db, **options)
-    off = record(+1, key=0.01, **options)
-    return measure.carrier_figures(high, low, off, 25e-9, 32e-9)
+    return measure.carrier_figures(high, low, 25e-9, 32e-9, 37e-9, 44e-9)
 
 
 def test_leak_of_minus_30_db_reads_30_db():
@@ -53,8 +56,8 @@ def test_suppression_uses_difference_over_sum():
 
 
 def test_carrier_bench_from_records(tmp_path, capsys):
-    for label, data, key in (("high", 1, 1.0), ("low", -1, 1.0), ("off", 1, 0.001)):
-        time, rfout, vco = record(data, key=key)
+    for label, data in (("high", 1), ("low", -1)):
+        time, rfout, vco = record(data, isolation=0.001)
         write_wrdata(tmp_path / f"carrier_{label}.txt", time, {"v(rfout)": rfout, "v(outp)": 0.6 + vco / 2,
                                                                 "v(outn)": 0.6 - vco / 2})
     assert post.main(["carrier", "--dir", str(tmp_path)]) == 0
@@ -74,4 +77,20 @@ def test_flat_vco_fails():
     time, rfout, vco = record(1)
     flat = (time, rfout, np.zeros_like(vco))
     with pytest.raises(MeasureError):
-        measure.carrier_figures(flat, flat, flat, 25e-9, 32e-9)
+        measure.carrier_figures(flat, flat, 25e-9, 32e-9, 37e-9, 44e-9)
+
+
+def test_on_off_is_on_over_off():
+    # A switch that isolates less must read less, and the ratio is not inverted.
+    assert figures(isolation=0.1)[1] == pytest.approx(20, abs=0.1)
+    assert figures(isolation=0.001)[1] == pytest.approx(60, abs=0.1)
+
+
+def test_record_ending_before_the_off_window_fails(tmp_path, capsys):
+    for label, data in (("high", 1), ("low", -1)):
+        time, rfout, vco = record(data)
+        keep = time < 32e-9
+        write_wrdata(tmp_path / f"carrier_{label}.txt", time[keep], {"v(rfout)": rfout[keep],
+                                                                      "v(outp)": vco[keep], "v(outn)": -vco[keep]})
+    assert post.main(["carrier", "--dir", str(tmp_path)]) != 0
+    assert "key-off window" in capsys.readouterr().err
