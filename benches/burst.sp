@@ -26,11 +26,11 @@ xesd_vss vdd rfout 0 diodevss_2kv
 rload rfout 0 50
 
 .control
-save v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) i(vsup) v(vsup)
+save v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) i(vsup) v(vsup)
 tran 5p 140n
 let isup = -i(vsup)
 set wr_singlescale
 set wr_vecnames
-wrdata burst.txt v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) isup v(vsup)
+wrdata burst.txt v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) isup v(vsup)
 .endc
 .end

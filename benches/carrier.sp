@@ -26,7 +26,7 @@ xbias eni enb ivco ilo imix idrv vdd 0 bias
 xvco vtune eni enb kick ivco tankp tankn vdd 0 vco
 xlo tankp tankn eni enb ilo lop lon vdd 0 lo_buffer
 xcore lop lon d db keyon keyoff eni enb imix idrv rfout vdd 0 core
-xdiv tankp tankn rst ck vdd 0 divider  ; the tank's other load
+xdiv tankp tankn rst eni enb ck vdd 0 divider  ; the tank's other load
 cw_ck ck 0 4f
 
 * ROUTING
@@ -43,6 +43,10 @@ cpad rfout 0 0.2p  ; pad capacitance, the kit's bondpad model is empty
 xesd_vdd vdd rfout 0 diodevdd_2kv
 xesd_vss vdd rfout 0 diodevss_2kv
 rload rfout 0 50
+
+* A looser reltol halves the 124 runs of this bench. On the worst tt sample it moved the
+* suppression by 0.2 dB (39.34 against 39.17 dB at 1e-4).
+.option reltol=1e-3
 
 .control
 set wr_singlescale

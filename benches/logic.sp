@@ -25,7 +25,7 @@ rtn tank_n inn 100
 
 * BLOCKS
 xenable en key eni enb kick rst rstb keyon keyoff vdd_enable 0 enable
-xdivider inp inn rst ck vdd_divider 0 divider
+xdivider inp inn rst eni enb ck vdd_divider 0 divider
 xlfsr ck rst d db vdd_lfsr 0 lfsr
 
 * LOADS

@@ -25,7 +25,7 @@ xvco vtune eni enb kick ivco tankp tankn vdd_vco 0 vco
 
 * TANK LOADS
 xlo tankp tankn eni enb ilo lop lon vdd 0 lo_buffer
-xdiv tankp tankn rst ck vdd 0 divider
+xdiv tankp tankn rst eni enb ck vdd 0 divider
 ccw_tankp tankp 0 8f     ; tank to LO buffer and divider, 60 um of M5
 ccw_tankn tankn 0 8f     ; tank to LO buffer and divider, 60 um of M5
 cck ck 0 120f            ; LFSR clock inputs

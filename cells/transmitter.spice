@@ -7,7 +7,7 @@ xbias eni enb ivco ilo imix idrv VDD VSS bias
 * CARRIER AND CHIP CLOCK
 xvco VTUNE eni enb kick ivco tankp tankn VDD VSS vco
 xlo tankp tankn eni enb ilo lop lon VDD VSS lo_buffer
-xdiv tankp tankn rst ck VDD VSS divider
+xdiv tankp tankn rst eni enb ck VDD VSS divider
 xlfsr ck rst d db VDD VSS lfsr
 
 * MIXER, KEY SWITCH AND DRIVER

@@ -15,7 +15,7 @@ enable     EN KEY ENI ENB KICK RST RSTB KEYON KEYOFF VDD VSS      all CMOS level
 bias       ENI ENB IVCO ILO IMIX IDRV VDD VSS                     current outputs, sourced from VDD
 vco        VTUNE ENI ENB KICK IBIAS OUTP OUTN VDD VSS             OUTP/OUTN are the tank nodes
 lo_buffer  INP INN ENI ENB IBIAS LOP LON VDD VSS                  INP/INN on the tank nodes
-divider    INP INN RST CK VDD VSS                                 INP/INN on the tank nodes
+divider    INP INN RST ENI ENB CK VDD VSS                         INP/INN on the tank nodes
 lfsr       CK RST D DB VDD VSS                                    D is stage 15
 core       LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV RFOUT      mixer, key_switch and driver
            VDD VSS
@@ -50,10 +50,11 @@ Timing conventions
 * The kick fires once the VCO tail current is up.
 * RST falls after the VCO swing is full (release), at most 18 ns after EN at
   every corner.
-* CK is high while RST is high. Its first rising edge after the release comes
-  one full chip period (four VCO periods) later, and the LFSR shifts on every
+* CK is high while RST is high. The divider's stages leave reset about 1.5 ns
+  after RST falls, so the first rising edge of CK comes 2 to 3 ns after the
+  release, and never less than one chip period. The LFSR shifts on every
   rising edge of CK. Chip 1 is therefore stage 15 of the seed, held from the
-  release to the first rising edge.
+  release to the first rising edge, and is longer than the chips after it.
 * The LFSR holds the seed while RST is high, stages 1 to 15 =
   1 1 1 0 1 0 0 1 1 0 0 1 0 0 1. On each rising edge of CK stage 1 takes
   stage 14 XOR stage 15, and stage k takes stage k-1.

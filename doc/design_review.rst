@@ -67,16 +67,21 @@ test that covers it today. "Later" names the work that still has to add its test
        suppression reading.
      - high
      - Two runs with the same stimulus, data high and low, phasors relative to the VCO in a
-       window after the worst wake-up plus 5 ns, and a 0.05 dB check of the VCO envelope.
+       window (25 to 32 ns) after the worst wake-up plus 5 ns, and a 0.05 dB check of the VCO
+       envelope. To halve the run time, the key-off phasor for on/off is taken from the tail of
+       the data-high run, 5 ns after the key falls, instead of a third run.
      - ``tests/test_carrier.py`` (-30 dB leak, 1 dB ramp, 50 MHz offset, VCO drift);
        row carrier_suppression
    * - DR9
      - A fitted path delay can invert every chip.
      - high
      - Chips are read in the middle half of each period of the divider's own chip clock, with
-       one carrier-phase alignment per burst.
-     - ``tests/test_burst.py`` (100 correct chips, one flipped chip k reads k - 1, missing
-       record fails)
+       one carrier-phase alignment per burst. The LFSR's clock-to-data delay is 0.44 ns at ss,
+       which would put the data edge inside an unshifted window, so the window is delayed by
+       that latency, measured from the chip clock and data records (logic edges, not a fit
+       of the carrier).
+     - ``tests/test_burst.py`` (100 correct chips, one flipped chip k reads k - 1, any carrier
+       phase, latencies of 0.1 to 0.7 ns, missing record fails)
    * - DR10
      - The sleep bench reads a decaying recharge of the tank, not leakage.
      - high

@@ -104,3 +104,61 @@ Switch common mode from a divider
    With the switch nodes held at 0.18 V by an rppd divider they settled with a 7 ns time
    constant after the key turned on. The switch nodes now return to VSS, and KEYOFF clamps
    hold them there while the key is off and until the release.
+
+Enable, divider and LFSR
+------------------------
+
+DC-coupled divider inputs
+   Static inverters DC coupled to the tank worked at tt (4.2 GHz, 0.3 V peak) only for a tank
+   common mode of 0.55 to 0.60 V and at ss for none, because the inverter threshold does not
+   follow the tank common mode (0.45 to 0.47 V). AC-coupled inverters self-biased at their own
+   threshold through 10 kohm of rppd fixed tt and ff_hot from 0.45 to 0.75 V.
+
+Self-biased divider inputs at the slow corners
+   At 1.08 V in ss an inverter biased at its threshold has a gain of about 1.15 at 4.2 GHz with
+   90 degrees of lag, so a 0.3 V tank swing never became a full-swing clock, and the divider gave
+   no chip clock at ss_hot or ss_cold. A PMOS-input latch never flipped because its NMOS latch
+   (about 650 uA) overpowered the PMOS inputs (about 300 uA). DC-coupled chains, NAND-gated
+   inputs, a resistor-loaded NMOS amplifier and clock devices driven straight from the tank
+   failed too. The first divide-by-2 is now a CML master-slave pair AC coupled to the full
+   differential tank swing, followed by a CML-to-CMOS converter and one TSPC stage. It divides
+   at every corner from 3.6 to 4.8 GHz with 0.32 V peak per side (scratch logic benches).
+
+CML divider output short of full swing
+   At ss_cold and 4.8 GHz the converter's inverter swung only 0.24 to 0.95 V and the gated
+   stage clock -0.04 to 0.79 V, because one 4 um gate drove the whole TSPC clock load, and no
+   chip clock appeared. A second inverter and a 6/3/6 um clock gate fixed it.
+
+CML divider bias too slow
+   28 uA charged about 250 fF on the bias node, which took 8 ns to settle, and at ss_hot the
+   divider had no output until 12 to 13 ns after EN. The bias capacitor went and the reference
+   doubled, so the bias is within 3 % by 6 ns. The lower bias that this left (0.604 V against
+   0.626 V) stalled the ring at ss_hot and 4.8 GHz with 2 um clock devices, so they are 3 um.
+
+Imbalance resistor on the CML latch
+   A 20 kohm pull-up on one master output, meant to break the symmetric start, collapsed the
+   differential swing to 0.05 V at ss_hot and 4.8 GHz. We removed it. The latch starts from the
+   tank's own imbalance 7 to 8 ns after EN, before the release.
+
+Series reset device in the TSPC precharge path
+   The precharge node reached only 0.39 V within the low half of the clock at ss_hot. The reset
+   device left the path, and a NAND holds the first stage's clock high during reset instead.
+
+First TSPC sizing
+   With an ideal full-swing clock the stage toggled only to 4.5 to 5 GHz at ss because its
+   output rose too slowly. A sizing sweep (precharge PMOS 3 to 2 um) raised it to 6.5 GHz.
+
+Kick spread with mid-supply detectors
+   Detectors that trip at VDD/2 put the kick 3.95 ns (ff_hot) to 6.44 ns (ss_hot) after EN, a
+   ratio of 1.63 against the 1.67 that the 3 to 5 ns window allows. NMOS-heavy detectors made it
+   1.81. PMOS-heavy detectors that trip near 0.65 VDD give 3.15 to 4.84 ns.
+
+D and DB skew
+   The TSPC output rises one gate later than it falls, so D and DB were 34.5 ps apart at tt. The
+   complement comes from a copy of stage 15, and a weak cross-coupled pair between the two
+   drivers brings the skew to 1.6 ps, at the cost of 24 ps more clock-to-data delay.
+
+Chip window against the clock-to-data delay
+   The LFSR's clock-to-data delay is 0.44 ns at ss, so the data edge falls inside the middle half
+   of a chip-clock period that starts at the clock edge. The burst measurement delays each chip
+   window by the clock-to-data latency read from the chip clock and data records.

@@ -171,8 +171,27 @@ def chip_edges(time, clock, after):
     return edges, float(np.median(np.diff(edges)))
 
 
-def chip_phasors(time, rfout, vco, edges, period):
-    """Correlation of RFOUT with the VCO (I) and its quadrature (Q) in the middle half of each chip."""
+def clock_to_data(time, clock_edges, data, period):
+    """Median delay from a chip-clock edge to the data transition it launches."""
+    level = 0.5 * (np.max(data) + np.min(data))
+    if np.max(data) - np.min(data) < 0.2:
+        raise MeasureError("the chip data never switches")
+    transitions = np.sort(np.concatenate([crossings(time, data, level), crossings(time, data, level, rising=False)]))
+    delays = []
+    for edge in clock_edges:
+        later = transitions[(transitions > edge) & (transitions < edge + period)]
+        if later.size:
+            delays.append(later[0] - edge)
+    if len(delays) < 5:
+        raise MeasureError("the chip data follows fewer than five chip-clock edges")
+    return float(np.median(delays))
+
+
+def chip_phasors(time, rfout, vco, edges, period, latency=0.0):
+    """Correlation of RFOUT with the VCO (I) and its quadrature (Q) in the middle half of each chip.
+
+    Chip k spans the chip-clock period that ends at edge k, delayed by the clock-to-data latency.
+    """
     step = np.median(np.diff(time))
     grid, rf = uniform(time, rfout, step)
     _, carrier = uniform(time, vco, step)
@@ -180,7 +199,7 @@ def chip_phasors(time, rfout, vco, edges, period):
     quadrature = np.gradient(carrier, grid) / omega
     values = []
     for end in edges:
-        keep = (grid >= end - 0.75 * period) & (grid <= end - 0.25 * period)
+        keep = (grid >= end + latency - 0.75 * period) & (grid <= end + latency - 0.25 * period)
         if np.count_nonzero(keep) < 4:
             raise MeasureError("chip window holds too few points")
         values.append(np.sum(rf[keep] * carrier[keep]) + 1j * np.sum(rf[keep] * quadrature[keep]))
@@ -208,8 +227,9 @@ def leading_matches(decided, reference):
     return matches
 
 
-def chip_envelope(time, rfout, edges, period, enable_at):
+def chip_envelope(time, rfout, edges, period, enable_at, latency=0.0):
     """RMS of RFOUT over whole chip periods, extended back to enable; returns (starts, rms, index of chip 1)."""
+    edges = np.asarray(edges) + latency
     first = edges[0]
     earlier = int(np.floor((first - period - enable_at) / period))
     starts = np.concatenate([first - period * np.arange(earlier + 1, 1, -1), edges - period])

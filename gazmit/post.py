@@ -97,19 +97,22 @@ def burst(args):
     vco = column(table, "v(xdut.tankp)", "v(tankp)") - column(table, "v(xdut.tankn)", "v(tankn)")
     at = enable_at(table, args)
     edges, period = measure.chip_edges(time, column(table, "v(xdut.ck)", "v(ck)"), after=at)
+    latency = measure.clock_to_data(time, edges, column(table, "v(xdut.d)", "v(d)"), period)
     reference = prbs.chips(CHIPS)
-    values = measure.chip_phasors(time, rfout, vco, edges[:CHIPS], period)
+    values = measure.chip_phasors(time, rfout, vco, edges[:CHIPS], period, latency)
     decided = measure.recover_chips(values, reference)
-    starts, envelope, chip_one = measure.chip_envelope(time, rfout, edges, period, at)
+    starts, envelope, chip_one = measure.chip_envelope(time, rfout, edges, period, at, latency)
     wake, final, woken = measure.wake_time(starts, envelope, chip_one, at)
     band_start = starts[max(woken, chip_one)]
-    band_stop = edges[CHIPS - 1]
-    power = measure.mean_between(time, table["v(vsup)"] * table["isup"], edges[58], edges[CHIPS - 1])
+    band_stop = edges[CHIPS - 1] + latency
+    power = measure.mean_between(time, table["v(vsup)"] * table["isup"], edges[58] + latency,
+                                 edges[CHIPS - 1] + latency)
     return {
         "chips_matched": measure.leading_matches(decided, reference),
         "chips_read": len(decided),
         "wake_ns": wake * 1e9,
-        "chip1_start_ns": (edges[0] - period - at) * 1e9,
+        "chip1_start_ns": (edges[0] + latency - period - at) * 1e9,
+        "clock_to_data_ns": latency * 1e9,
         "envelope_mv": final * 1e3,
         "band_power_dbm": measure.band_power_dbm(time, rfout, band_start, band_stop),
         "power_mw": power * 1e3,

@@ -25,7 +25,7 @@ class Burst:
     """A synthetic burst: 4 GHz VCO, 1 GHz chip clock from a release time, BPSK at RFOUT."""
 
     def __init__(self, chips=None, enable=2e-9, release=12e-9, ramp_end=None, amplitude=0.3, phase=1.1,
-                 delay=120e-12, stop=125e-9, step=5e-12, vdd=1.2, supply=0.015):
+                 delay=120e-12, data_delay=None, stop=125e-9, step=5e-12, vdd=1.2, supply=0.015):
         self.enable = enable
         self.release = release
         self.time = np.arange(0, stop, step)
@@ -33,6 +33,9 @@ class Burst:
         omega = 2 * np.pi * 4e9
         count = int((stop - release) / 1e-9) + 2
         self.chips = prbs.chips(count) if chips is None else np.asarray(chips)
+        data_delay = delay if data_delay is None else data_delay
+        data_index = np.clip(np.floor((t - release - data_delay) / 1e-9).astype(int), 0, len(self.chips) - 1)
+        self.data = vdd * self.chips[data_index]
         index = np.clip(np.floor((t - release - delay) / 1e-9).astype(int), 0, len(self.chips) - 1)
         sign = 2.0 * self.chips[index] - 1.0
         envelope = np.where(t < release, 0.0, amplitude)
@@ -50,7 +53,7 @@ class Burst:
     def write(self, path):
         return write_wrdata(path, self.time, {
             "v(en)": self.en, "v(rfout)": self.rfout, "v(tankp)": self.tankp, "v(tankn)": self.tankn,
-            "v(ck)": self.ck, "isup": self.isup, "v(vsup)": self.vsup})
+            "v(ck)": self.ck, "v(d)": self.data, "isup": self.isup, "v(vsup)": self.vsup})
 
 
 @pytest.fixture

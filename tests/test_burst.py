@@ -37,8 +37,23 @@ def test_carrier_phase_is_aligned_once(tmp_path, burst_factory, capsys, phase):
 
 
 def test_data_one_chip_late_fails(tmp_path, burst_factory, capsys):
-    code, figures, _ = run_burst(tmp_path, burst_factory(delay=1.12e-9), capsys)
+    code, figures, _ = run_burst(tmp_path, burst_factory(delay=1.12e-9, data_delay=0.12e-9), capsys)
     assert figures["chips_matched"] < 5
+
+
+@pytest.mark.parametrize("latency", [0.1e-9, 0.45e-9, 0.7e-9])
+def test_slow_clock_to_data_is_followed(tmp_path, burst_factory, capsys, latency):
+    # A clock-to-data latency that puts the data edge inside the unshifted window must still read 100.
+    code, figures, _ = run_burst(tmp_path, burst_factory(delay=latency + 0.08e-9, data_delay=latency), capsys)
+    assert figures["chips_matched"] == 100
+    assert figures["clock_to_data_ns"] == pytest.approx(latency * 1e9, abs=0.01)
+
+
+def test_burst_without_data_transitions_fails(tmp_path, burst_factory, capsys):
+    burst = burst_factory()
+    burst.data = np.zeros_like(burst.time)
+    code, figures, err = run_burst(tmp_path, burst, capsys)
+    assert code != 0 and "chip data" in err
 
 
 def test_wake_time_of_a_ramp(tmp_path, burst_factory, capsys):
@@ -48,14 +63,15 @@ def test_wake_time_of_a_ramp(tmp_path, burst_factory, capsys):
     code, figures, _ = run_burst(tmp_path, burst, capsys)
     assert code == 0
     assert 15.0 <= figures["wake_ns"] <= 17.0
-    assert abs(figures["chip1_start_ns"] - 10.0) < 0.05
+    assert abs(figures["chip1_start_ns"] - 10.12) < 0.05
 
 
 def test_wake_time_counts_from_enable(tmp_path, burst_factory, capsys):
     early = run_burst(tmp_path, burst_factory(enable=2e-9, release=12e-9), capsys)[1]
     late = run_burst(tmp_path, burst_factory(enable=6e-9, release=12e-9), capsys)[1]
     assert early["wake_ns"] == pytest.approx(late["wake_ns"] + 4.0, abs=0.05)
-    assert early["wake_ns"] == pytest.approx(10.0, abs=0.05)
+    # the output starts at the release, 10 ns after enable, and chip periods follow the data by 0.12 ns
+    assert early["wake_ns"] == pytest.approx(10.12, abs=0.05)
 
 
 def test_band_power_and_supply_power(tmp_path, burst_factory, capsys):
