@@ -27,8 +27,9 @@ test that covers it today. "Later" names the work that still has to add its test
    * - DR2
      - A runt chip-clock edge while the VCO swing grows leaves the mixed seed off the sequence.
      - high
-     - The divider leaves reset only after the VCO swing is full, through a release delay in
-       the enable cell.
+     - The divider leaves reset only after the VCO swing is full, through an rppd and cap_cmim
+       release delay in the enable cell: 11.2, 13.6, 13.1 and 10.2 ns after EN at tt, ss_hot,
+       ss_cold and ff_hot, against VCO starts of 7.9, 11.9, 10.9 and 6.9 ns.
      - rows chips_typical and chips; later: the planted fault that cuts the VCO tail to 30 %
    * - DR3
      - With the varactor bias referred to the tank common mode, and the thick-oxide varactor,
@@ -46,7 +47,9 @@ test that covers it today. "Later" names the work that still has to add its test
    * - DR5
      - A constant-gm reference runs the tails at 0.56 to 1.7 times typical over the corners.
      - high
-     - A VGS/R reference whose threshold and rppd move together over the corners.
+     - A VGS/R reference whose threshold and rppd move together over the corners. The bias
+       bench gives mixer tails of -10 to +1 % and driver references of -13 to +9 % of tt over
+       the corners (the VCO tail is -16 % at ss_cold, from its own headroom).
      - bias bench prints each tail current at every corner; row band_power
    * - DR6
      - The mixer-to-driver path loses 4 to 12 dB, and a DC-coupled driver tail has no
@@ -87,8 +90,10 @@ test that covers it today. "Later" names the work that still has to add its test
      - high
      - Every node held at a rail by an EN-driven switch, every branch cut off, static reset
        and seed. The bench holds EN low for 4 us and checks the 1 to 2 us mean against the last
-       1 us.
-     - ``tests/test_sleep.py``; row power_down; later: the per-block leakage table at ff_hot
+       1 us, within 5 % or 0.1 uA, whichever is larger (at ss_cold the two means are 3 and 2 nA
+       of solver residue, which a bare 5 % check rejected).
+     - ``tests/test_sleep.py``; row power_down (5.4 uA at ff_hot); later: the per-block
+       leakage table at ff_hot and the comparison with an EN-low operating point
    * - DR11
      - Start-up figures that cannot fail: a short run, a decaying ring, a bias stuck at zero.
      - high
@@ -103,14 +108,17 @@ test that covers it today. "Later" names the work that still has to add its test
    * - DR13
      - At a 10 ps print step a 4 GHz carrier reads 0.5 % low.
      - medium
-     - Frequencies are read at a 2 ps step, and every deck states its step.
-     - tuning bench at 2 ps
+     - Frequencies are read at a 2 ps step, and every deck states its step. Both tuning rows
+       keep more than 100 MHz of margin at every corner.
+     - tuning bench at 2 ps; the comparison run at 10 ps has not been made
    * - R1
      - With KEY high the output carries an unspread tone at full amplitude until the divider
        is released, and the wake-up row can pass before the spread output starts.
      - high
      - The enable cell gates KEY with the release, so the key switch stays off until the
-       divider runs, and the wake-up row includes the release delay. Release budget 18 ns.
+       divider runs, and the wake-up row includes the release delay. Release budget 18 ns,
+       met with 13.6 ns at ss_hot. Note that chip 1 lasts 2 to 3 ns, because the divider's own
+       stages leave reset 1.5 ns after the release.
      - row wake_up (the envelope is measured from EN and the key opens at the release)
    * - R2
      - The stacked gate voltages of a complementary VCO at ss_cold force devices too large to

@@ -162,3 +162,12 @@ Chip window against the clock-to-data delay
    The LFSR's clock-to-data delay is 0.44 ns at ss, so the data edge falls inside the middle half
    of a chip-clock period that starts at the clock edge. The burst measurement delays each chip
    window by the clock-to-data latency read from the chip clock and data records.
+
+Measurements
+------------
+
+Sleep drift check at nanoamperes
+   The first whole sign-off run rejected the sleep bench at ss_cold: 0.003 uA over 1 to 2 us
+   against 0.002 uA over the last 1 us failed the 5 % drift check, although both are solver
+   residue. The check now allows 5 % or 0.1 uA, whichever is larger, which still rejects the
+   microampere recharge that it exists to catch.

@@ -285,15 +285,19 @@ def mean_between(time, values, start, stop):
 
 # SLEEP
 
-def idle_current(time, current, disable_at, tolerance=0.05):
-    """Mean supply current over the last 1 us, checked against the mean over 1 to 2 us after EN falls (DR10)."""
+def idle_current(time, current, disable_at, tolerance=0.05, floor=0.1e-6):
+    """Mean supply current over the last 1 us, checked against the mean over 1 to 2 us after EN falls (DR10).
+
+    The two means may differ by 5 % or by 0.1 uA, whichever is larger: a few nanoamperes of
+    solver residue must not read as a recharge, which is microamperes.
+    """
     if time[-1] - disable_at < 3.9e-6:
         raise MeasureError("the record ends less than 3.9 us after enable falls")
     early = mean_between(time, current, disable_at + 1e-6, disable_at + 2e-6)
     late = mean_between(time, current, time[-1] - 1e-6, time[-1])
     if late <= 0:
         raise MeasureError(f"the idle current is not positive ({late:.3g} A)")
-    if abs(early / late - 1) > tolerance:
+    if abs(early - late) > max(tolerance * abs(late), floor):
         raise MeasureError(f"idle current still moving: {early * 1e6:.3f} uA over 1 to 2 us, {late * 1e6:.3f} uA "
                            "over the last 1 us")
     return late

@@ -30,6 +30,20 @@ def test_decaying_recharge_fails(tmp_path, capsys):
     assert code != 0 and "moving" in err
 
 
+def test_nanoampere_residue_is_not_a_recharge(tmp_path, capsys):
+    # 3 nA over 1 to 2 us and 2 nA at the end, as the slow cold corner gives
+    idle = np.where(TIME < 2.022e-6, 3e-9, 2e-9)
+    code, figures, err = run(tmp_path, capsys, np.where(ENABLE > 0.6, 15e-3, idle))
+    assert code == 0
+    assert figures["idle_ua"] == pytest.approx(0.002, rel=0.01)
+
+
+def test_recharge_of_a_quarter_microampere_fails(tmp_path, capsys):
+    idle = np.where(TIME < 2.022e-6, 2.25e-6, 2e-6)
+    code, figures, err = run(tmp_path, capsys, np.where(ENABLE > 0.6, 15e-3, idle))
+    assert code != 0 and "moving" in err
+
+
 def test_short_record_fails(tmp_path, capsys):
     keep = TIME < 2e-6
     write_wrdata(tmp_path / "sleep.txt", TIME[keep], {"v(en)": ENABLE[keep], "isup": np.full(keep.sum(), 1e-6)})

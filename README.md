@@ -33,6 +33,28 @@ schematic too until its layout is drawn, so the rows that the specification stat
 extracted core (wake-up, on/off ratio, band power) are met on the schematic only. Every row that
 is not met, and every part not built yet, stands in `signoff/pending` with its reason.
 
+## Design notes
+
+- The VCO's PMOS cross-coupled gates are AC coupled and returned to VSS, with a PMOS tail at the
+  top, so the 1.08 V stack is Vsd,tail + Vsd,p + Vgs,n. A DC-coupled stack left the tail under
+  2 mV of headroom at ss_cold.
+- The divider's first divide-by-2 is a CML master-slave pair AC coupled to the tank, followed
+  by a CML-to-CMOS converter and one TSPC stage. Static input inverters gave no chip clock at
+  the slow corners.
+- Only one side of the common-source driver carries current (6.7 mA into 85 ohm at tt). The
+  other side is a gate-load dummy, and the current went to the mixer tail (5.4 mA) and the LO
+  buffer (2 mA).
+- KEYON is KEY gated by the divider's release (11 to 14 ns after EN), so every burst starts
+  spread and the wake-up time includes the release. Chip 1 lasts 2 to 3 ns.
+- While the bias and the driver's gate bias start, RFOUT shows a step of about 50 mV through the
+  output DC block, before the key opens (see `doc/burst_tt.png`).
+
+![Burst at tt](doc/burst_tt.png)
+
+`doc/burst_tt.png` was made by `tools/plot_burst.py` from `signoff sim signoff/gazmit.toml
+burst --corner tt` on this design: EN and the chip clock, RFOUT, and the RMS of each chip
+relative to the final chips.
+
 ## Running
 
 The main job, one burst of the whole transmitter at the typical corner, printing its figures
