@@ -1,9 +1,11 @@
 PYTHON ?= python3
 CONFIG := signoff/gazmit.toml
 CORNER ?= tt
-BENCHES := varactor tuning bias carrier burst sleep logic
+BENCHES := varactor tuning bias stability carrier burst sleep logic
+CROSSINGS := ff_low_hot_bcs ff_low_hot_wcs ff_low_cold_bcs ff_low_cold_wcs ss_hot_bcs ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := tuning bias stability logic carrier burst
 
-.PHONY: all tables test unit check burst lock clean $(BENCHES)
+.PHONY: all tables test unit check burst lock clean crossings $(BENCHES)
 
 all: tables test
 
@@ -15,7 +17,19 @@ build/tables/nmos_L0.5_tt.csv: tools/tables.py
 
 # BENCHES AT ONE CORNER
 $(BENCHES):
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# CROSSINGS
+# Outside CI. Each crossing runs in a folder of its own, one bench after another, so
+# `make -j 7 crossings` takes one core a crossing. A failed run is recorded, not fatal.
+crossings: $(CROSSINGS:%=build/crossings/%.log)
+	$(PYTHON) tools/crossings_table.py $^ > doc/crossings.rst
+
+build/crossings/%.log:
+	mkdir -p build/crossings
+	-signoff sim crossings/gazmit.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
+		--out build/crossings/gazmit_$* > $@ 2>&1
+	-signoff sim crossings/core.toml core --corner $* -j 1 --out build/crossings/core_$* >> $@ 2>&1
 
 # TESTS AND SIGN-OFF
 unit:
@@ -24,8 +38,13 @@ unit:
 lock:
 	signoff lock
 
+# Every configuration is run, and the target fails when any of them fails.
 check:
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 test: unit check
 

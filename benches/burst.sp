@@ -1,4 +1,4 @@
-Gazmit burst: whole transmitter from enable, 140 ns at a 5 ps print step
+Gazmit burst: VTUNE trimmed to 4.00 GHz, then the whole transmitter from enable, 140 ns at a 5 ps print step
 .include cells/transmitter.spice
 
 * SUPPLY
@@ -26,11 +26,63 @@ xesd_vss vdd rfout 0 diodevss_2kv
 rload rfout 0 50
 
 .control
-save v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) i(vsup) v(vsup)
-tran 5p 140n
-let isup = -i(vsup)
 set wr_singlescale
 set wr_vecnames
-wrdata burst.txt v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) isup v(vsup)
+
+* VTUNE SEARCH
+* Secant steps on trial runs of 32 ns, with the frequency read over 32 cycles from 20 ns.
+* The first step takes a typed slope of -1.5 GHz/V. The trial tolerance is 0.25 %, half the
+* trim window, because the frequency of the full run is read again over the chips.
+let target = 4e9
+let tune = 0.6
+let tune_last = 0
+let freq_last = 0
+let trials = 0
+let converged = 0
+while trials < 6
+  alter vtune_in dc = $&tune
+  save v(xdut.tankp) v(xdut.tankn)
+  tran 5p 32n
+  let tank = v(xdut.tankp) - v(xdut.tankn)
+  meas tran cycle_first when tank=0 rise=1 td=20n
+  meas tran cycle_last when tank=0 rise=33 td=20n
+  let freq = 32/(cycle_last - cycle_first)
+  let trials = trials + 1
+  let value = freq/1e9
+  echo trim_vtune_{$&trials}_v = $&tune
+  echo trim_carrier_{$&trials}_ghz = $&value
+  if abs(freq/target - 1) < 2.5e-3
+    let converged = 1
+    break
+  end
+  if trials eq 1
+    let slope = -1.5e9
+  else
+    let slope = (freq - freq_last)/(tune - tune_last)
+  end
+  let tune_last = tune
+  let freq_last = freq
+  let tune = tune + (target - freq)/slope
+  if tune < 0.1
+    let tune = 0.1
+  end
+  if tune > 1.1
+    let tune = 1.1
+  end
+  destroy all
+end
+if converged eq 0
+  echo burst: the VTUNE search did not reach 4.00 GHz within 0.25 % in 6 trials
+  quit 1
+end
+echo vtune_v = $&tune
+echo trim_trials = $&trials
+
+* BURST
+alter vtune_in dc = $&tune
+save v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) v(xdut.keyon) i(vsup) v(vsup)
+tran 5p 140n
+let isup = -i(vsup)
+wrdata burst.txt v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) isup v(vsup) v(xdut.keyon)
 .endc
 .end

@@ -1,4 +1,4 @@
-Gazmit carrier: VCO, LO buffer and core with the data held high (44 ns, key off from 32 ns) and low (32 ns), 10 ps print step
+Gazmit carrier: VTUNE checked at 4.00 GHz, then VCO, LO buffer and core with the data held high (44 ns, key off from 32 ns) and low (32 ns), 10 ps print step
 .param dhigh=1
 
 * SUPPLY
@@ -51,29 +51,73 @@ rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(tankp) v(tankn) v(xcore.gp) v(xcore.mixp)
+
+* VTUNE CHECK
+* One typed first guess. The frequency is read in the phasor window of the data-high run, and
+* only outside 1 % is a secant step taken (a typed slope of -1.5 GHz/V for the first), so most
+* samples cost no extra run. Suppression is a ratio of two phasors at one frequency.
+let target = 4e9
+let tune = 0.6
+let tune_last = 0
+let freq_last = 0
+let runs = 0
+let trimmed = 0
+while runs < 3
+  alter vtune_in dc = $&tune
+  save v(rfout) v(tankp) v(tankn) v(xcore.sop) v(xcore.mixp)
 
 * DATA HIGH, KEY OFF AFTER 32 NS
-tran 10p 44n
+  tran 10p 44n
+  let tank = v(tankp) - v(tankn)
+  meas tran cycle_first when tank=0 rise=1 td=25n
+  meas tran cycle_last when tank=0 rise=25 td=25n
+  let freq = 24/(cycle_last - cycle_first)
+  let runs = runs + 1
+  if abs(freq/target - 1) < 0.01
+    let trimmed = 1
+    break
+  end
+  if runs eq 1
+    let slope = -1.5e9
+  else
+    let slope = (freq - freq_last)/(tune - tune_last)
+  end
+  let tune_last = tune
+  let freq_last = freq
+  let tune = tune + (target - freq)/slope
+  destroy all
+end
+if trimmed eq 0
+  echo carrier: the VCO is not within 1 % of 4.00 GHz after 3 runs
+  quit 1
+end
+echo vtune_v = $&tune
+echo trim_runs = $&runs
+let value = freq/1e9
+echo trim_carrier_ghz = $&value
 wrdata carrier_high.txt v(rfout) v(tankp) v(tankn)
-* Carrier at the driver gates and across the mixer-to-gate network, projected on the tank
-* voltage and its derivative so that no frequency has to be assumed.
-linearize v(xcore.gp) v(xcore.mixp) v(tankp) v(tankn)
+
+* Carrier at the driver input and across the key switch, projected on the tank voltage and
+* its derivative so that no frequency has to be assumed.
+linearize v(xcore.sop) v(xcore.mixp) v(tankp) v(tankn)
 let on = (time ge 25n) and (time le 32n)
 let ref = v(tankp) - v(tankn)
 let quad = deriv(ref)
 let a_ref = sqrt(2*mean(on*ref*ref)/mean(on))
 let a_quad = sqrt(2*mean(on*quad*quad)/mean(on))
-let gate = sqrt((mean(on*v(xcore.gp)*ref)/mean(on*ref*ref)*a_ref)^2 + (mean(on*v(xcore.gp)*quad)/mean(on*quad*quad)*a_quad)^2)
+let switch_out = sqrt((mean(on*v(xcore.sop)*ref)/mean(on*ref*ref)*a_ref)^2 + (mean(on*v(xcore.sop)*quad)/mean(on*quad*quad)*a_quad)^2)
 let mixer = sqrt((mean(on*v(xcore.mixp)*ref)/mean(on*ref*ref)*a_ref)^2 + (mean(on*v(xcore.mixp)*quad)/mean(on*quad*quad)*a_quad)^2)
-let v_driver_gate_db = db(gate)
-let network_db = db(gate/mixer)
-print v_driver_gate_db network_db
+let v_driver_input_db = db(switch_out)
+let key_switch_db = db(switch_out/mixer)
+print v_driver_input_db key_switch_db
 
 * DATA LOW, KEY ON
-* The same stimulus up to 32 ns, so both data runs share the phasor window.
+* The same stimulus up to 32 ns, so both data runs share the phasor window. reset re-reads the
+* deck, so VTUNE is set again.
 alterparam dhigh=0
 reset
+alter vtune_in dc = $&tune
+save v(rfout) v(tankp) v(tankn)
 tran 10p 32n
 wrdata carrier_low.txt v(rfout) v(tankp) v(tankn)
 .endc

@@ -33,8 +33,8 @@ celi eni 0 0.5p
 celb enb 0 0.5p
 ckick kick 0 5f
 crstb rstb 0 20f
-ckon keyon 0 50f
-ckoff keyoff 0 50f
+ckon keyon 0 160f   ; key switch series gates and wire
+ckoff keyoff 0 45f  ; shunt and clamp gates and wire
 cd d 0 80f
 cdb db 0 80f
 
@@ -44,8 +44,10 @@ set wr_vecnames
 save v(ck) v(d) v(db) v(rst) v(en) v(kick) i(vdiv) i(vlfsr)
 tran 5p 130n
 wrdata logic.txt v(ck) v(d) v(rst) v(db) v(en)
-meas tran idiv_ma avg i(vdiv) from=20n to=120n
-meas tran ilfsr_ma avg i(vlfsr) from=20n to=120n
+meas tran idiv avg i(vdiv) from=20n to=120n
+meas tran ilfsr avg i(vlfsr) from=20n to=120n
+let idiv_ma = idiv*1e3
+let ilfsr_ma = ilfsr*1e3
 print idiv_ma ilfsr_ma
 .endc
 .end

@@ -206,6 +206,15 @@ def chip_phasors(time, rfout, vco, edges, period, latency=0.0):
     return np.array(values)
 
 
+def chip_levels(time, data, edges, period, latency=0.0):
+    """Logic level of the data in the middle of each chip, chip k ending at edge k plus the latency."""
+    level = 0.5 * (np.max(data) + np.min(data))
+    if np.max(data) - np.min(data) < 0.2:
+        raise MeasureError("the chip data never switches")
+    middle = np.asarray(edges) + latency - 0.5 * period
+    return (np.interp(middle, time, data) > level).astype(int)
+
+
 def recover_chips(values, reference):
     """Chip decisions after one carrier-phase alignment per burst against the known sequence."""
     reference = np.asarray(reference)
@@ -281,6 +290,52 @@ def mean_between(time, values, start, stop):
     if np.count_nonzero(keep) < 2:
         raise MeasureError(f"no samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+# CARRIER FREQUENCY AND KEY EDGE
+
+def cycle_frequencies(time, signal):
+    """Frequency of every whole cycle between rising zero crossings, at the end time of each cycle."""
+    edges = crossings(time, signal, 0.0)
+    if edges.size < 3:
+        raise MeasureError("the oscillator has fewer than two whole cycles")
+    return edges[1:], 1.0 / np.diff(edges)
+
+
+def frequency_settle(time, signal, enable_at, tolerance=0.005, tail=10e-9):
+    """Time from enable after which every cycle stays within tolerance of the final frequency.
+
+    The final frequency is the mean over the last `tail` seconds. Fails when the last cycle lies
+    outside the band, so a frequency still drifting at the end of the record gives no figure.
+    """
+    ends, frequencies = cycle_frequencies(time, signal)
+    final_window = ends >= ends[-1] - tail
+    if np.count_nonzero(final_window) < 10:
+        raise MeasureError("fewer than 10 cycles in the final window")
+    final = float(np.mean(frequencies[final_window]))
+    outside = np.abs(frequencies / final - 1) > tolerance
+    if outside[-1]:
+        raise MeasureError("the last cycle lies outside the frequency band")
+    last_out = np.nonzero(outside)[0]
+    settled = ends[last_out[-1]] if last_out.size else ends[0] - 1.0 / frequencies[0]
+    return float(settled - enable_at), final
+
+
+def rise_time(time, signal, after, low=0.1, high=0.9):
+    """10 to 90 % time of the first rising edge after the given time, between the record's own rails."""
+    keep = time >= after
+    values = signal[keep]
+    bottom, top = float(np.min(values)), float(np.max(values))
+    if top - bottom < 0.2:
+        raise MeasureError("the signal never switches after the given time")
+    start = crossings(time[keep], values, bottom + low * (top - bottom))
+    if start.size == 0:
+        raise MeasureError("no rising edge after the given time")
+    stop = crossings(time[keep], values, bottom + high * (top - bottom))
+    stop = stop[stop > start[0]]
+    if stop.size == 0:
+        raise MeasureError("the rising edge never reaches its upper level")
+    return float(stop[0] - start[0])
 
 
 # SLEEP

@@ -8,10 +8,15 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure, prbs
 from .waveform import MeasureError, column, read_wrdata
 
 CHIPS = 100
+CARRIER_HZ = 4.0e9
+TRIM_TOLERANCE = 0.005
+CARRIER_CHECK = 0.01
 
 
 def folder(args):
@@ -87,7 +92,12 @@ def carrier(args):
                                                   stop=args.window_ns[1] * 1e-9,
                                                   off_start=args.off_window_ns[0] * 1e-9,
                                                   off_stop=args.off_window_ns[1] * 1e-9)
-    return {"suppression_db": suppression, "on_off_db": on_off}
+    time, _, vco = records[0]
+    carrier = measure.frequency(time, vco, args.window_ns[0] * 1e-9, args.window_ns[1] * 1e-9)
+    if abs(carrier / CARRIER_HZ - 1) > CARRIER_CHECK:
+        raise MeasureError(f"the carrier is {carrier / 1e9:.4f} GHz in the phasor window, outside "
+                           f"{CARRIER_CHECK:.0%} of {CARRIER_HZ / 1e9:.2f} GHz")
+    return {"suppression_db": suppression, "on_off_db": on_off, "carrier_ghz": carrier / 1e9}
 
 
 def burst(args):
@@ -107,6 +117,12 @@ def burst(args):
     band_stop = edges[CHIPS - 1] + latency
     power = measure.mean_between(time, table["v(vsup)"] * table["isup"], edges[58] + latency,
                                  edges[CHIPS - 1] + latency)
+    carrier = measure.frequency(time, vco, band_start, band_stop)
+    if abs(carrier / CARRIER_HZ - 1) > TRIM_TOLERANCE:
+        raise MeasureError(f"the carrier is {carrier / 1e9:.4f} GHz over the chips, outside "
+                           f"{TRIM_TOLERANCE:.1%} of {CARRIER_HZ / 1e9:.2f} GHz")
+    settle, _ = measure.frequency_settle(time, vco, at, tolerance=TRIM_TOLERANCE)
+    keyon = column(table, "v(xdut.keyon)", "v(keyon)")
     return {
         "chips_matched": measure.leading_matches(decided, reference),
         "chips_read": len(decided),
@@ -116,6 +132,26 @@ def burst(args):
         "envelope_mv": final * 1e3,
         "band_power_dbm": measure.band_power_dbm(time, rfout, band_start, band_stop),
         "power_mw": power * 1e3,
+        "carrier_ghz": carrier / 1e9,
+        "f_settle_ns": settle * 1e9,
+        "keyon_edge_ps": measure.rise_time(time, keyon, at) * 1e12,
+    }
+
+
+def logic(args):
+    table = read_wrdata(folder(args) / "logic.txt", columns=["v(ck)", "v(d)", "v(db)"])
+    time = table["time"]
+    edges, period = measure.chip_edges(time, table["v(ck)"], after=enable_at(table, args))
+    latency = measure.clock_to_data(time, edges, table["v(d)"], period)
+    if edges.size < CHIPS:
+        raise MeasureError(f"the record holds {edges.size} chip-clock edges, fewer than {CHIPS}")
+    data = measure.chip_levels(time, table["v(d)"], edges[:CHIPS], period, latency)
+    complement = measure.chip_levels(time, table["v(db)"], edges[:CHIPS], period, latency)
+    return {
+        "chips_matched": measure.leading_matches(data, prbs.chips(CHIPS)),
+        "db_errors": int(np.count_nonzero(data == complement)),
+        "chip_period_ns": period * 1e9,
+        "clock_to_data_ns": latency * 1e9,
     }
 
 
@@ -130,7 +166,7 @@ def sleep(args):
     return {"idle_ua": measure.idle_current(time, table["isup"], falls[-1]) * 1e6}
 
 
-BENCHES = {"tuning": tuning, "bias": bias, "carrier": carrier, "burst": burst, "sleep": sleep}
+BENCHES = {"tuning": tuning, "bias": bias, "carrier": carrier, "burst": burst, "logic": logic, "sleep": sleep}
 
 
 def main(argv=None):

@@ -25,12 +25,13 @@ class Burst:
     """A synthetic burst: 4 GHz VCO, 1 GHz chip clock from a release time, BPSK at RFOUT."""
 
     def __init__(self, chips=None, enable=2e-9, release=12e-9, ramp_end=None, amplitude=0.3, phase=1.1,
-                 delay=120e-12, data_delay=None, stop=125e-9, step=5e-12, vdd=1.2, supply=0.015):
+                 delay=120e-12, data_delay=None, stop=125e-9, step=5e-12, vdd=1.2, supply=0.015,
+                 carrier=4e9):
         self.enable = enable
         self.release = release
         self.time = np.arange(0, stop, step)
         t = self.time
-        omega = 2 * np.pi * 4e9
+        omega = 2 * np.pi * carrier
         count = int((stop - release) / 1e-9) + 2
         self.chips = prbs.chips(count) if chips is None else np.asarray(chips)
         data_delay = delay if data_delay is None else data_delay
@@ -42,18 +43,21 @@ class Burst:
         if ramp_end is not None:
             envelope = envelope * np.clip((t - release) / (ramp_end - release), 0.0, 1.0)
         self.rfout = envelope * sign * np.cos(omega * t + phase)
-        self.tankp = 0.6 + 0.4 * np.cos(omega * t)
-        self.tankn = 0.6 - 0.4 * np.cos(omega * t)
+        tank = np.where(t < enable + 1e-9, 0.0, 0.4 * np.cos(omega * t))
+        self.tankp = 0.6 + tank
+        self.tankn = 0.6 - tank
         clock_phase = np.mod(t - release, 1e-9)
         self.ck = np.where(t < release, vdd, np.where(clock_phase < 0.5e-9, vdd, 0.0))
         self.en = np.where(t < enable, 0.0, vdd)
         self.isup = np.full_like(t, supply)
         self.vsup = np.full_like(t, vdd)
+        self.keyon = vdd * np.clip((t - release) / 50e-12, 0.0, 1.0)
 
     def write(self, path):
         return write_wrdata(path, self.time, {
             "v(en)": self.en, "v(rfout)": self.rfout, "v(tankp)": self.tankp, "v(tankn)": self.tankn,
-            "v(ck)": self.ck, "v(d)": self.data, "isup": self.isup, "v(vsup)": self.vsup})
+            "v(ck)": self.ck, "v(d)": self.data, "isup": self.isup, "v(vsup)": self.vsup,
+            "v(keyon)": self.keyon})
 
 
 @pytest.fixture

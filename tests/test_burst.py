@@ -127,3 +127,63 @@ def test_leading_matches():
     assert measure.leading_matches([1, 0, 1, 1], [1, 0, 1, 1]) == 4
     assert measure.leading_matches([1, 0, 0, 1], [1, 0, 1, 1]) == 2
     assert measure.leading_matches([0, 0, 1, 1], [1, 0, 1, 1]) == 0
+
+
+def test_carrier_and_key_edge_are_printed(tmp_path, burst_factory, capsys):
+    code, figures, _ = run_burst(tmp_path, burst_factory(), capsys)
+    assert code == 0
+    assert figures["carrier_ghz"] == pytest.approx(4.0, abs=0.002)
+    assert figures["keyon_edge_ps"] == pytest.approx(40.0, abs=2.0)
+    # the synthetic tank starts 1 ns after enable at its final frequency
+    assert figures["f_settle_ns"] == pytest.approx(1.0, abs=0.3)
+
+
+@pytest.mark.parametrize("carrier", [3.97e9, 4.03e9])
+def test_burst_off_the_trimmed_carrier_fails(tmp_path, burst_factory, capsys, carrier):
+    code, figures, err = run_burst(tmp_path, burst_factory(carrier=carrier), capsys)
+    assert code != 0 and not figures
+    assert "carrier" in err
+
+
+def test_burst_without_key_record_fails(tmp_path, burst_factory, capsys):
+    burst = burst_factory()
+    burst.keyon = np.zeros_like(burst.time)
+    code, figures, err = run_burst(tmp_path, burst, capsys)
+    assert code != 0 and "never switches" in err
+
+
+def chirp(time, start, final, offset, tau):
+    """A tank whose frequency decays from final * (1 + offset) toward final with time constant tau."""
+    frequency = final * (1 + offset * np.exp(-np.maximum(time - start, 0) / tau))
+    phase = 2 * np.pi * np.cumsum(frequency) * (time[1] - time[0])
+    return np.where(time < start, 0.0, np.sin(phase))
+
+
+@pytest.mark.parametrize("tau", [2e-9, 4e-9])
+def test_frequency_settle_of_a_chirp(tau):
+    # 4 % decaying to 0.5 % takes tau * ln 8 after the start at 3 ns, with enable at 2 ns.
+    time = np.arange(0, 60e-9, 2e-12)
+    settle, final = measure.frequency_settle(time, chirp(time, 3e-9, 4e9, 0.04, tau), 2e-9)
+    assert final == pytest.approx(4e9, rel=1e-3)
+    assert settle * 1e9 == pytest.approx(1 + tau * 1e9 * np.log(8), abs=0.3)
+
+
+def test_frequency_settle_fails_when_still_drifting():
+    time = np.arange(0, 60e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        measure.frequency_settle(time, chirp(time, 3e-9, 4e9, 0.2, 40e-9), 2e-9)
+
+
+def test_frequency_settle_fails_without_cycles():
+    time = np.arange(0, 60e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        measure.frequency_settle(time, np.zeros_like(time), 2e-9)
+
+
+def test_rise_time_reads_the_first_edge_after_the_start():
+    time = np.arange(0, 10e-9, 1e-12)
+    early = np.clip((time - 1e-9) / 20e-12, 0, 1)
+    late = np.clip((time - 5e-9) / 200e-12, 0, 1)
+    signal = 1.2 * np.where(time < 3e-9, early, late)
+    assert measure.rise_time(time, signal, 3e-9) * 1e12 == pytest.approx(160.0, abs=2.0)
+    assert measure.rise_time(time, 1.2 * early, 0.0) * 1e12 == pytest.approx(16.0, abs=2.0)

@@ -94,3 +94,19 @@ def test_record_ending_before_the_off_window_fails(tmp_path, capsys):
                                                                       "v(outp)": vco[keep], "v(outn)": -vco[keep]})
     assert post.main(["carrier", "--dir", str(tmp_path)]) != 0
     assert "key-off window" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("frequency, passes", [(4.0e9, True), (4.03e9, True), (3.95e9, False), (4.05e9, False)])
+def test_carrier_bench_checks_the_carrier_within_1_percent(tmp_path, capsys, frequency, passes):
+    for label, data in (("high", 1), ("low", -1)):
+        time, rfout, vco = record(data, frequency=frequency, isolation=0.001)
+        write_wrdata(tmp_path / f"carrier_{label}.txt", time, {"v(rfout)": rfout, "v(outp)": 0.6 + vco / 2,
+                                                                "v(outn)": 0.6 - vco / 2})
+    code = post.main(["carrier", "--dir", str(tmp_path)])
+    out = capsys.readouterr()
+    assert (code == 0) == passes
+    if passes:
+        figures = dict(line.split(" = ") for line in out.out.splitlines())
+        assert float(figures["carrier_ghz"]) == pytest.approx(frequency / 1e9, abs=0.002)
+    else:
+        assert "carrier" in out.err
