@@ -1,4 +1,4 @@
-Gazmit carrier: VTUNE checked at 4.00 GHz, then VCO, LO buffer and core with the data held high (44 ns, key off from 32 ns) and low (32 ns), 10 ps print step
+Gazmit carrier: VTUNE checked at 4.00 GHz, then VCO, LO buffer and core with the data held high (39 ns, key off from 28 ns) and low (28 ns), 10 ps print step
 .param dhigh=1
 
 * SUPPLY
@@ -10,7 +10,7 @@ rsup vsup vdd 1
 vctl vctl 0 {vdd}
 ven_in en_in 0 pulse({vdd} 0 2n 100p 100p 1 2)
 xinv_en en en_in vctl 0 sg13g2_inv_1
-vkey_in key_in 0 pulse(0 {vdd} 32n 100p 100p 1 2)  ; key off at 32 ns for the on/off window
+vkey_in key_in 0 pulse(0 {vdd} 28n 100p 100p 1 2)  ; key off at 28 ns for the on/off window
 xinv_key key key_in vctl 0 sg13g2_inv_1
 vd_in d_in 0 {vdd*(1-dhigh)}
 xinv_d d d_in vctl 0 sg13g2_inv_1
@@ -67,11 +67,11 @@ while runs < 3
   save v(rfout) v(tankp) v(tankn) v(xcore.sop) v(xcore.mixp)
 
 * DATA HIGH, KEY OFF AFTER 32 NS
-  tran 10p 44n
+  tran 10p 39n
   let tank = v(tankp) - v(tankn)
-  meas tran cycle_first when tank=0 rise=1 td=25n
-  meas tran cycle_last when tank=0 rise=25 td=25n
-  let freq = 24/(cycle_last - cycle_first)
+  meas tran cycle_first when tank=0 rise=1 td=22n
+  meas tran cycle_last when tank=0 rise=21 td=22n
+  let freq = 20/(cycle_last - cycle_first)
   let runs = runs + 1
   if abs(freq/target - 1) < 0.01
     let trimmed = 1
@@ -100,7 +100,7 @@ wrdata carrier_high.txt v(rfout) v(tankp) v(tankn)
 * Carrier at the driver input and across the key switch, projected on the tank voltage and
 * its derivative so that no frequency has to be assumed.
 linearize v(xcore.sop) v(xcore.mixp) v(tankp) v(tankn)
-let on = (time ge 25n) and (time le 32n)
+let on = (time ge 22n) and (time le 28n)
 let ref = v(tankp) - v(tankn)
 let quad = deriv(ref)
 let a_ref = sqrt(2*mean(on*ref*ref)/mean(on))
@@ -112,13 +112,13 @@ let key_switch_db = db(switch_out/mixer)
 print v_driver_input_db key_switch_db
 
 * DATA LOW, KEY ON
-* The same stimulus up to 32 ns, so both data runs share the phasor window. reset re-reads the
+* The same stimulus up to 28 ns, so both data runs share the phasor window. reset re-reads the
 * deck, so VTUNE is set again.
 alterparam dhigh=0
 reset
 alter vtune_in dc = $&tune
 save v(rfout) v(tankp) v(tankn)
-tran 10p 32n
+tran 10p 28n
 wrdata carrier_low.txt v(rfout) v(tankp) v(tankn)
 .endc
 .end

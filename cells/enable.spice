@@ -71,7 +71,7 @@ xg3p g3 g1 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xg3n g3 g1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of xg3p
 * KEYON carries the four series gates of the key switch, 96 um or about 130 fF with the
 * wires, so its driver is three times the KEYOFF driver, whose shunt and clamps are 16 um.
-xoknp KEYON g1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 160 fF of switch gates and wire, 60 ps edge
+xoknp KEYON g1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; 160 fF of switch gates and wire, 10-90 % edge 125 ps at tt
 xoknn KEYON g1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u  ; half of xoknp
 xokfp KEYOFF g3 VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 45 fF of shunt and clamp gates and wire
 xokfn KEYOFF g3 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; half of xokfp
