@@ -34,7 +34,7 @@ set wr_vecnames
 * The first step takes a typed slope of -1.5 GHz/V. The trial tolerance is 0.25 %, half the
 * trim window, because the frequency of the full run is read again over the chips.
 let target = 4e9
-let tune = 0.6
+let tune = 0.65
 let tune_last = 0
 let freq_last = 0
 let trials = 0

@@ -57,7 +57,7 @@ set wr_vecnames
 * only outside 1 % is a secant step taken (a typed slope of -1.5 GHz/V for the first), so most
 * samples cost no extra run. Suppression is a ratio of two phasors at one frequency.
 let target = 4e9
-let tune = 0.6
+let tune = 0.65
 let tune_last = 0
 let freq_last = 0
 let runs = 0
