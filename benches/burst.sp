@@ -31,7 +31,7 @@ set wr_vecnames
 
 * VTUNE SEARCH
 * Secant steps on trial runs of 32 ns, with the frequency read over 32 cycles from 20 ns.
-* The first step takes a typed slope of -1.5 GHz/V. The trial tolerance is 0.25 %, half the
+* The first step takes a typed slope of -2 GHz/V. The trial tolerance is 0.25 %, half the
 * trim window, because the frequency of the full run is read again over the chips.
 let target = 4e9
 let tune = 0.65
@@ -56,7 +56,7 @@ while trials < 6
     break
   end
   if trials eq 1
-    let slope = -1.5e9
+    let slope = -2.0e9
   else
     let slope = (freq - freq_last)/(tune - tune_last)
   end

@@ -54,7 +54,7 @@ set wr_vecnames
 
 * VTUNE CHECK
 * One typed first guess. The frequency is read in the phasor window of the data-high run, and
-* only outside 1 % is a secant step taken (a typed slope of -1.5 GHz/V for the first), so most
+* only outside 1 % is a secant step taken (a typed slope of -2 GHz/V for the first), so most
 * samples cost no extra run. Suppression is a ratio of two phasors at one frequency.
 let target = 4e9
 let tune = 0.65
@@ -78,7 +78,7 @@ while runs < 3
     break
   end
   if runs eq 1
-    let slope = -1.5e9
+    let slope = -2.0e9
   else
     let slope = (freq - freq_last)/(tune - tune_last)
   end
