@@ -58,6 +58,8 @@ def free(layer, box, space):
 def cuts(layer, size, space, x0, y0, x1, y1):
     columns = int((x1 - x0 + space + 1e-6) // (size + space))
     rows = int((y1 - y0 + space + 1e-6) // (size + space))
+    if columns > 3 and rows > 3 and space < 0.29:
+        return cuts(layer, size, 0.29, x0, y0, x1, y1)  # wider pitch inside large arrays (Vn.b1)
     if columns < 1 or rows < 1:
         return 0
     left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
@@ -224,9 +226,12 @@ class Row:
             y0 = self.y - 1.4 - len(self.gate_nets)
             name, width, pitch = (PTAP, 4.0, 4.6) if self.tie == "VSS" else (NTAP, 2.0, 1e9)
             count = max(1, int((right - self.x + 0.6) // pitch))
-            for index in range(count):
-                top.add(gdstk.Reference(cells[name], (self.x + index * pitch, y0 - 1.0)))
-            stop = self.x + (count - 1) * pitch + width
+            spots = [self.x + index * pitch for index in range(count)]
+            if self.tie == "VSS" and spots[-1] + width < right - 0.1:
+                spots.append(max(right - width, spots[-1] + pitch))
+            for spot in spots:
+                top.add(gdstk.Reference(cells[name], (spot, y0 - 1.0)))
+            stop = spots[-1] + width
             wire(self.tie, "M1", self.x + 0.2, y0 - 0.85, stop - 0.2, y0 - 0.15)
             self.straps.append((self.tie, wire(self.tie, "M2", self.x, y0 - 1.0, max(right, stop), y0)))
         return self
@@ -257,6 +262,12 @@ MIRROR = device("nmos", w=3, l=0.2, ng=1)
 SMALL_N = device("nmos", w=1, l=0.13, ng=1)
 SMALL_P = device("pmos", w=1, l=0.13, ng=1)
 LOAD = device("rppd", w=4, l=2.5)
+SERIES = device("nmos", w=24, l=0.13, ng=4)
+SHUNT = device("nmos", w=8, l=0.13, ng=2)
+CLAMP = device("nmos", w=2, l=0.13, ng=1)
+BIAS = device("rppd", w=0.5, l=3.6)
+INPUT_CAP = device("cmim", w=35.6, l=35.6)
+OUTPUT_CAP = device("cmim", w=29.4, l=29.4)
 
 
 def nwell(row, top_y):
@@ -297,19 +308,19 @@ def mixer(x, y):
     lo.close()
 
     base = lo.y + 16.2 + 0.8 + 4.4
-    quad = Row(left, base, ["D", "DB"], [("srcp", 0.5, 2.5), ("OUTP", 3.5, 6.5), ("OUTN", 9.5, 12.5),
+    quad = Row(left, base, ["D", "DB"], [("srcp", 0.5, 2.5), ("mixp", 3.5, 6.5), ("mixn", 9.5, 12.5),
                                          ("srcn", 13.5, 15.5)])
     quad.add(QUAD_DUMMY, None, "VSS", tie=True)
-    order = (("D", "srcp", "OUTP"), ("DB", "srcp", "OUTN"), ("D", "srcn", "OUTN"), ("DB", "srcn", "OUTP"))
+    order = (("D", "srcp", "mixp"), ("DB", "srcp", "mixn"), ("D", "srcn", "mixn"), ("DB", "srcn", "mixp"))
     for gate, source, drain in order + order[::-1]:
         quad.add(QUAD, (source, drain, source), gate)
     quad.add(QUAD_DUMMY, None, "VSS", tie=True)
     quad.close()
 
     base = quad.y + 16.2 + 0.8 + 4.4
-    loads = Row(left, base, ["OUTP", "OUTN"], [("VDD", 3.4, 5.4)], gap=1.0)
-    loads.add(LOAD, ("OUTP", "VDD"), None)
-    loads.add(LOAD, ("OUTN", "VDD"), None)
+    loads = Row(left, base, ["mixp", "mixn"], [("VDD", 3.4, 5.4)], gap=1.0)
+    loads.add(LOAD, ("mixp", "VDD"), None)
+    loads.add(LOAD, ("mixn", "VDD"), None)
     loads.close()
 
     rows = [holds, tail, lo, quad, loads]
@@ -319,17 +330,106 @@ def mixer(x, y):
         width = 2.0 if net in ("VSS", "VDD", "tail") else 0.8
         trunk(net, x + 0.5 + 1.45 * index, bottom, bottom + height, width if width < 1 else 1.0, rows)
     right = max(row.cursor for row in rows) + 1.0
-    trunk("OUTP", right, quad.y - 1.0, loads.y, 1.0, rows)
-    trunk("OUTN", right + 2.0, quad.y - 1.0, loads.y, 1.0, rows)
+    trunk("mixp", right, quad.y - 1.0, loads.y, 1.0, rows)
+    trunk("mixn", right + 2.0, quad.y - 1.0, loads.y, 1.0, rows)
     return right + 3.0, bottom + height
+
+
+def stack(net, x0, y0, x1, y1, low, high):
+    for level in LEVELS[LEVELS.index(low):LEVELS.index(high) + 1]:
+        wire(net, level, x0, y0, x1, y1)
+
+
+def capacitor(name, x, y, top_net, bottom_net):
+    """A MIM with its plates registered to their nets; the bottom plate is Metal5, the top TopMetal1."""
+    cell = cells[name]
+    top.add(gdstk.Reference(cell, (x, y)))
+    mim = boxes(cell, (36, 0))[0]
+    plate = boxes(cell, METALS["M5"])[0]
+    upper = boxes(cell, METALS["TM1"])[0]
+    wire(bottom_net, "M5", plate[0] + x, plate[1] + y, plate[2] + x, plate[3] + y, drawn=False)
+    wire(top_net, "TM1", upper[0] + x, upper[1] + y, upper[2] + x, upper[3] + y, drawn=False)
+    return (mim[0] + x, mim[1] + y, mim[2] + x, mim[3] + y)
+
+
+def bottom_plate(net, cap, x, y_low):
+    """Metal5 from the bottom plate's lower edge down to a stack onto a Metal3 trunk."""
+    wire(net, "M5", x, y_low, x + 2.0, cap[1] - 0.6)
+    stack(net, x, y_low, x + 2.0, y_low + 2.0, "M3", "M5")
+
+
+# KEY SWITCH
+# Two rows under the four coupling caps: the bias resistors, then the switches with their clamps.
+# The series devices and clamps stand mirrored about the shunt.
+
+def key_switch(x, y):
+    left = x + 30.0
+    bias = Row(left, y + 2.4, [], [("sip", 4.4, 5.0), ("sin", 5.4, 6.0), ("sop", 6.4, 7.0), ("son", 7.4, 8.0)],
+               gap=1.0)
+    for net in ("sop", "sip", "sin", "son"):
+        bias.add(BIAS, ("VSS", net), None)
+    bias.close()
+
+    switch = Row(left, bias.y + 8.0 + 0.8 + 4.4, ["KEYON", "KEYOFF"],
+                 [("VSS", 0.2, 0.8), ("sip", 1.2, 2.0), ("sin", 2.4, 3.2), ("midp", 3.6, 4.4),
+                  ("midn", 4.8, 5.6), ("sop", 6.4, 7.2), ("son", 7.6, 8.4)])
+    switch.add(CLAMP, ("VSS", "sop"), "KEYOFF")
+    switch.add(CLAMP, ("VSS", "sip"), "KEYOFF")
+    switch.add(SERIES, ("midp", "sip", "midp", "sip", "midp"), "KEYON")
+    switch.add(SERIES, ("midp", "sop", "midp", "sop", "midp"), "KEYON")
+    switch.add(SHUNT, ("midp", "midn", "midp"), "KEYOFF")
+    switch.add(SERIES, ("midn", "son", "midn", "son", "midn"), "KEYON")
+    switch.add(SERIES, ("midn", "sin", "midn", "sin", "midn"), "KEYON")
+    switch.add(CLAMP, ("VSS", "sin"), "KEYOFF")
+    switch.add(CLAMP, ("VSS", "son"), "KEYOFF")
+    switch.close()
+
+    rows = [bias, switch]
+    cap_y = switch.y + 8.4 + 4.0
+    caps = {}
+    cap_x = x
+    for name, top_net, bottom_net in ((INPUT_CAP, "mixp", "sip"), (INPUT_CAP, "mixn", "sin"),
+                                      (OUTPUT_CAP, "gp", "sop"), (OUTPUT_CAP, "gn", "son")):
+        caps[bottom_net] = capacitor(name, cap_x, cap_y, top_net, bottom_net)
+        cap_x = caps[bottom_net][2] + 3.5
+    for net, cap in caps.items():
+        middle = (cap[0] + cap[2]) / 2 - 1.0
+        bottom_plate(net, cap, middle, switch.y + 8.4 + 0.6)
+        trunk(net, middle + 0.5, bias.bottom(), switch.y + 11.0, 1.0, rows)
+    # The mixer outputs climb beside the input caps to their top plates. mixn crosses over the
+    # mixp cap in TopMetal1, clear of its plate.
+    mixp, mixn = trunks["mixp"][0], trunks["mixn"][0]
+    stack("mixp", mixp[0] - 0.75, caps["sip"][1] + 20.0, mixp[2] + 0.75, caps["sip"][1] + 22.5, "M3", "TM1")
+    wire("mixp", "TM1", mixp[0] - 0.75, caps["sip"][1] + 20.0, caps["sip"][0] + 2.0, caps["sip"][1] + 22.5)
+    high = caps["sip"][3] + 2.5
+    stack("mixn", mixn[0] - 0.75, high, mixn[2] + 0.75, high + 2.5, "M3", "TM1")
+    reach = (caps["sin"][0] + caps["sin"][2]) / 2
+    wire("mixn", "TM1", mixn[0] - 0.75, high, reach + 1.25, high + 2.5)
+    wire("mixn", "TM1", reach - 1.25, caps["sin"][3] - 2.0, reach + 1.25, high + 2.5)
+
+    trunk("KEYON", x + 25.0, y - 3.0, switch.y, 0.8, rows)
+    trunk("KEYOFF", x + 26.5, y - 3.0, switch.y, 0.8, rows)
+    trunk("VSS", x + 28.0, y - 3.0, switch.y + 1.0, 1.0, rows)
+    return caps, cap_x
 
 
 # TOP
 
 cells = make_pcells()
 right, height = mixer(0.0, 0.0)
+caps, right = key_switch(right + 2.0, 0.0)
+# SUPPLY RAILS
+# Metal4 rails under the blocks join every supply trunk, so that no block meets the rest of its
+# supply through the substrate alone.
+for net, low in (("VSS", -6.0), ("VDD", -9.0)):
+    wire(net, "M4", 0.0, low, right, low + 2.0)
+    for box in trunks[net]:
+        wire(net, "M3", box[0], low, box[2], box[1] + 1.0)
 draw_wires()
-for port in "LOP LON D DB ENI ENB IMIX OUTP OUTN VDD VSS".split():
+for port in "gp", "gn":
+    box = [b for level, b, _ in wires[port] if level == "TM1"][0]
+    label(port, "TM1", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+for port in "LOP LON D DB ENI ENB IMIX VDD VSS KEYON KEYOFF".split():
     box = trunks[port][0]
     label(port, "M3", (box[0] + box[2]) / 2, box[3] - 0.5)
 (BUILD / "gds").mkdir(parents=True, exist_ok=True)
