@@ -6,16 +6,16 @@ xrln VDD OUTN VSS rppd w=4u l=2.5u
 
 * DATA QUAD
 * The quad gates swing rail to rail, so the quad only steers and its mismatch moves DC alone.
-xmq1 OUTP D srcp VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u  ; 42 uA/um at 2.7 mA, Vgs 0.64 V at tt leaves srcp near 0.5 V
-xmq2 OUTN DB srcp VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u  ; as xmq1, matched in the quad
-xmq3 OUTN D srcn VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u  ; as xmq1
-xmq4 OUTP DB srcn VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u  ; as xmq1
+xmq1 OUTP D srcp VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; 42 uA/um at 2.7 mA, Vgs 0.64 V at tt leaves srcp near 0.5 V
+xmq2 OUTN DB srcp VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; as xmq1, matched in the quad
+xmq3 OUTN D srcn VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; as xmq1
+xmq4 OUTP DB srcn VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; as xmq1
 
 * LO PAIR
 * With the LO high near VDD the pair steers as a switch in triode, so the tail keeps
 * 0.13 V at ss_cold where a saturated pair would leave it none.
-xmlp srcp LOP tail VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u  ; 84 uA/um at 5.4 mA
-xmln srcn LON tail VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u  ; as xmlp, matched pair
+xmlp srcp LOP tail VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; 84 uA/um at 5.4 mA
+xmln srcn LON tail VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; as xmlp, matched pair
 
 * TAIL MIRROR
 xmref IMIX IMIX VSS VSS sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 33 uA/um at 100 uA, Vgs 0.57 V at L 0.2 tt
@@ -28,19 +28,6 @@ xmhp srcp ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmhn srcn ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmhp
 xmht tail ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmhp
 
-* WIRING
-cw_outp OUTP VSS 15f  ; 60 um of M3 to the key switch
-cw_outn OUTN VSS 15f
-cw_srcp srcp VSS 5f  ; common-centroid crossings
-cw_srcn srcn VSS 5f
-cw_tail tail VSS 5f
-cw_imix IMIX VSS 3f
-cw_d D VSS 10f  ; quad gate routing
-cw_db DB VSS 10f
-cw_lop LOP VSS 5f
-cw_lon LON VSS 5f
-cw_eni ENI VSS 2f
-cw_enb ENB VSS 2f
 .ends mixer
 
 
@@ -73,17 +60,6 @@ xmc1n sin KEYOFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 xmc2p sop KEYOFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.5 ns with the driver's coupling caps
 xmc2n son KEYOFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xmc2p
 
-* WIRING
-cw_sip sip VSS 15f  ; cmim bottom plate on M5 and 20 um of M3
-cw_sin sin VSS 15f
-cw_midp midp VSS 3f
-cw_midn midn VSS 3f
-cw_sop sop VSS 15f  ; 40 um of M3 to the driver caps
-cw_son son VSS 15f
-cw_inp INP VSS 3f  ; cmim top plate
-cw_inn INN VSS 3f
-cw_keyon KEYON VSS 10f
-cw_keyoff KEYOFF VSS 8f
 .ends key_switch
 
 
@@ -148,25 +124,6 @@ xrl VDD dp VSS rppd w=4u l=2.35u  ; 170 ohm, 3 mA puts dp near 0.7 V at tt and 0
 * OUTPUT BLOCK
 xcout dp RFOUT cap_cmim w=61u l=61u  ; 5.6 pF, 7 ohm at 4 GHz
 
-* WIRING
-cw_gnp gnp VSS 10f
-cw_gnn gnn VSS 10f
-cw_gpp gpp VSS 10f
-cw_gpn gpn VSS 10f
-cw_inp INP VSS 6f  ; cmim top plates
-cw_inn INN VSS 6f
-cw_idrv IDRV VSS 3f
-cw_pg pg VSS 5f
-cw_rep rep VSS 5f
-cw_prep prep VSS 5f
-cw_pdg pdg VSS 1f
-cw_sense sense VSS 1f
-cw_sense_b sense_b VSS 1f
-cw_kick kick VSS 4f
-cw_eni ENI VSS 1f
-cw_enb ENB VSS 2f
-cw_dp dp VSS 40f  ; wide M5 from both drains to the output cap
-cw_rfout RFOUT VSS 40f  ; cap bottom plate and wire to the pad
 .ends driver
 
 

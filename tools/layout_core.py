@@ -386,12 +386,8 @@ def key_switch(x, y):
 
     rows = [bias, switch]
     cap_y = switch.y + 8.4 + 4.0
-    caps = {}
-    cap_x = x
-    for name, top_net, bottom_net in ((INPUT_CAP, "mixp", "sip"), (INPUT_CAP, "mixn", "sin"),
-                                      (OUTPUT_CAP, "gp", "sop"), (OUTPUT_CAP, "gn", "son")):
-        caps[bottom_net] = capacitor(name, cap_x, cap_y, top_net, bottom_net)
-        cap_x = caps[bottom_net][2] + 3.5
+    caps = {"sip": capacitor(INPUT_CAP, x, cap_y, "mixp", "sip")}
+    caps["sin"] = capacitor(INPUT_CAP, caps["sip"][2] + 3.5, cap_y, "mixn", "sin")
     for net, cap in caps.items():
         middle = (cap[0] + cap[2]) / 2 - 1.0
         bottom_plate(net, cap, middle, switch.y + 8.4 + 0.6)
@@ -407,17 +403,23 @@ def key_switch(x, y):
     wire("mixn", "TM1", mixn[0] - 0.75, high, reach + 1.25, high + 2.5)
     wire("mixn", "TM1", reach - 1.25, caps["sin"][3] - 2.0, reach + 1.25, high + 2.5)
 
+    # The switch outputs leave on Metal4 under the driver caps, at 20 and 18 um.
+    right = switch.cursor + 1.0
+    trunk("sop", right, bias.bottom(), switch.y + 8.6, 1.0, rows)
+    trunk("son", right + 1.6, bias.bottom(), switch.y + 8.6, 1.0, rows)
+    wire("sop", "M4", right, 20.0, right + 1.0, 21.0)
+    wire("son", "M4", right + 1.6, 18.0, right + 2.6, 19.0)
     trunk("KEYON", x + 25.0, y - 3.0, switch.y, 0.8, rows)
     trunk("KEYOFF", x + 26.5, y - 3.0, switch.y, 0.8, rows)
     trunk("VSS", x + 28.0, y - 3.0, switch.y + 1.0, 1.0, rows)
-    return caps, cap_x
+    return cap_y, caps["sin"][2] + 3.5
 
 
 # TOP
 
 cells = make_pcells()
 right, height = mixer(0.0, 0.0)
-caps, right = key_switch(right + 2.0, 0.0)
+cap_y, right = key_switch(right + 2.0, 0.0)
 # SUPPLY RAILS
 # Metal4 rails under the blocks join every supply trunk, so that no block meets the rest of its
 # supply through the substrate alone.
@@ -426,10 +428,7 @@ for net, low in (("VSS", -6.0), ("VDD", -9.0)):
     for box in trunks[net]:
         wire(net, "M3", box[0], low, box[2], box[1] + 1.0)
 draw_wires()
-for port in "gp", "gn":
-    box = [b for level, b, _ in wires[port] if level == "TM1"][0]
-    label(port, "TM1", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-for port in "LOP LON D DB ENI ENB IMIX VDD VSS KEYON KEYOFF".split():
+for port in "LOP LON D DB ENI ENB IMIX VDD VSS KEYON KEYOFF sop son".split():
     box = trunks[port][0]
     label(port, "M3", (box[0] + box[2]) / 2, box[3] - 0.5)
 (BUILD / "gds").mkdir(parents=True, exist_ok=True)
