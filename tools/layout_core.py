@@ -224,7 +224,7 @@ class Row:
             self.straps.append((net, wire(net, "M2", self.x, y0, right, y1)))
         if ties:
             y0 = self.y - 1.4 - len(self.gate_nets)
-            name, width, pitch = (PTAP, 4.0, 4.6) if self.tie == "VSS" else (NTAP, 2.0, 1e9)
+            name, width, pitch = (PTAP, 4.0, 4.6) if self.tie == "VSS" else (NTAP, 2.0, 12.0)
             count = max(1, int((right - self.x + 0.6) // pitch))
             spots = [self.x + index * pitch for index in range(count)]
             if self.tie == "VSS" and spots[-1] + width < right - 0.1:
@@ -267,7 +267,24 @@ SHUNT = device("nmos", w=8, l=0.13, ng=2)
 CLAMP = device("nmos", w=2, l=0.13, ng=1)
 BIAS = device("rppd", w=0.5, l=3.6)
 INPUT_CAP = device("cmim", w=35.6, l=35.6)
-OUTPUT_CAP = device("cmim", w=29.4, l=29.4)
+GATE_CAP = device("cmim", w=29.4, l=29.4)
+BLOCK_CAP = device("cmim", w=61, l=61)
+DRIVE_N = device("nmos", w=120, l=0.13, ng=24)
+DRIVE_P = device("pmos", w=160, l=0.13, ng=32)
+SOURCE_P = device("pmos", w=60, l=0.3, ng=8)
+INPUT_N = device("nmos", w=6, l=0.3, ng=2)
+MIRROR_N = device("nmos", w=9, l=0.3, ng=3)
+SINK_N = device("nmos", w=3.75, l=0.3, ng=1)
+REPLICA_N = device("nmos", w=5, l=0.13, ng=1)
+REPLICA_P = device("pmos", w=5, l=0.13, ng=1)
+SENSE_N = device("nmos", w=0.5, l=0.13, ng=1)
+SENSE_P = device("pmos", w=2, l=0.3, ng=1)
+KICK_N = device("nmos", w=20, l=0.13, ng=2)
+WIDE_N = device("nmos", w=2, l=0.13, ng=1)
+WIDE_P = device("pmos", w=2, l=0.13, ng=1)
+BUFFER_P = device("pmos", w=6, l=0.13, ng=1)
+GATE_BIAS = device("rppd", w=0.5, l=1.2)
+DRAIN_LOAD = device("rppd", w=4, l=2.35)
 
 
 def nwell(row, top_y):
@@ -415,20 +432,131 @@ def key_switch(x, y):
     return cap_y, caps["sin"][2] + 3.5
 
 
+# DRIVER
+# Rows from the top: the current-reuse pair (PMOS main and dummy, then NMOS main and dummy), the
+# gate bias resistors with the drain load, two rows of NMOS bias and start-up devices and one of
+# PMOS. The coupling caps stand in the cap row, the output block to their right.
+
+def fingers(source, drain, count):
+    return [source, drain] * count + [source]
+
+
+def driver(x, cap_y, rows_above):
+    caps = {}
+    cap_x = x
+    for net, top_net, gap in (("gnp", "sop", 5.0), ("gpp", "sop", 3.5), ("gpn", "son", 5.0), ("gnn", "son", 8.0)):
+        caps[net] = capacitor(GATE_CAP, cap_x, cap_y, top_net, net)
+        cap_x = caps[net][2] + gap
+    output = capacitor(BLOCK_CAP, cap_x, cap_y, "dp", "RFOUT")
+
+    left = x
+    pair_p = Row(left, 15.0, ["gpp", "gpn"], [("VDD", 0.3, 1.8), ("dp", 2.6, 4.6)], tie="VDD")
+    pair_p.add(DRIVE_P, fingers("VDD", "dp", 16), "gpp")
+    pair_p.add(DRIVE_P, ["VDD"] * 33, "gpn")
+    pair_p.close()
+    nwell(pair_p, 5.4)
+
+    pair_n = Row(left, pair_p.bottom() - 2.0 - 5.0, ["gnp", "gnn"], [("VSS", 0.3, 1.8), ("dp", 2.6, 4.6)])
+    pair_n.add(DRIVE_N, fingers("VSS", "dp", 12), "gnp")
+    pair_n.add(DRIVE_N, ["VSS"] * 25, "gnn")
+    pair_n.close()
+
+    loads = Row(left, pair_n.bottom() - 2.0 - 8.4, ["rep", "prep", "VDD"],
+                [("gnp", 3.2, 3.8), ("gnn", 4.2, 4.8), ("gpp", 5.2, 5.8), ("gpn", 6.2, 6.8), ("dp", 7.2, 8.4)],
+                gap=1.0)
+    loads.add(GATE_BIAS, ("rep", "gnp"), None)
+    loads.add(GATE_BIAS, ("rep", "gnn"), None)
+    loads.add(GATE_BIAS, ("prep", "gpp"), None)
+    loads.add(GATE_BIAS, ("prep", "gpn"), None)
+    loads.add(DRAIN_LOAD, ("VDD", "dp"), None)
+    loads.close()
+
+    bias = Row(left, loads.bottom() - 2.0 - 10.0, ["IDRV", "rep", "ENB"],
+               [("VSS", 0.3, 1.0), ("IDRV", 5.4, 6.0), ("pg", 6.4, 7.0), ("prep", 7.4, 8.0), ("rep", 8.4, 9.0),
+                ("sense", 9.4, 10.0)])
+    bias.add(SMALL_N, ("VSS", "IDRV"), "ENB")
+    bias.add(INPUT_N, fingers("VSS", "IDRV", 1), "IDRV")
+    bias.add(MIRROR_N, ["VSS", "pg", "VSS", "pg"], "IDRV")
+    bias.add(SINK_N, ("VSS", "prep"), "IDRV")
+    bias.add(REPLICA_N, ("VSS", "rep"), "rep")
+    bias.add(WIDE_N, ("VSS", "rep"), "ENB")
+    bias.add(SENSE_N, ("VSS", "sense"), "rep")
+    bias.add(SMALL_N, ("VSS", "sense"), "ENB")
+    bias.close()
+
+    start = Row(left, bias.bottom() - 2.0 - 10.7, ["ENB", "ENI", "sense", "sense_b", "kick"],
+                [("VSS", 0.3, 0.9), ("gpp", 1.3, 1.9), ("gpn", 2.3, 2.9), ("prep", 3.3, 3.9), ("pdg", 4.3, 4.9),
+                 ("sense_b", 5.3, 5.9), ("kick", 6.3, 6.9), ("gnp", 7.3, 8.1), ("gnn", 8.5, 9.3),
+                 ("VDD", 9.7, 10.7)])
+    start.add(SMALL_N, ("VSS", "gpp"), "ENB")
+    start.add(SMALL_N, ("VSS", "gpn"), "ENB")
+    start.add(WIDE_N, ("prep", "pdg"), "ENI")
+    start.add(SMALL_N, ("VSS", "sense_b"), "sense")
+    start.add(WIDE_N, ("VSS", "kick"), "sense_b")
+    start.add(KICK_N, ("gnp", "VDD", "gnp"), "kick")
+    start.add(KICK_N, ("gnn", "VDD", "gnn"), "kick")
+    start.close()
+
+    source = Row(left, start.bottom() - 2.0 - 10.7, ["pg", "pdg", "ENI", "sense", "sense_b"],
+                 [("VDD", 0.3, 1.3), ("pg", 1.7, 2.5), ("rep", 2.9, 3.7), ("prep", 4.1, 4.7), ("pdg", 5.1, 5.7),
+                  ("sense", 6.1, 6.7), ("sense_b", 7.1, 7.7), ("kick", 8.1, 8.7)], tie="VDD")
+    source.add(SOURCE_P, fingers("VDD", "pg", 4), "pg")
+    source.add(SOURCE_P, fingers("VDD", "rep", 4), "pg")
+    source.add(REPLICA_P, ("VDD", "prep"), "pdg")
+    source.add(SMALL_P, ("VDD", "pdg"), "ENI")
+    source.add(SMALL_P, ("VDD", "pg"), "ENI")
+    source.add(SENSE_P, ("VDD", "sense"), "pg")
+    source.add(WIDE_P, ("VDD", "sense_b"), "sense")
+    source.add(BUFFER_P, ("VDD", "kick"), "sense_b")
+    source.close()
+    nwell(source, 7.9)
+
+    rows = [pair_p, pair_n, loads, bias, start, source]
+    bottom = source.bottom()
+    nets = ["VSS", "VDD", "ENI", "ENB", "IDRV", "pg", "rep", "prep", "pdg", "sense", "sense_b", "kick"]
+    for index, net in enumerate(nets):
+        trunk(net, x - 21.0 + 1.45 * index, bottom, pair_p.y + 5.0, 1.0 if net in ("VSS", "VDD") else 0.8, rows)
+
+    # Gate caps: bottom plates drop to the rows, and each phase's top plates are bridged in
+    # TopMetal1 over the stack that brings the switch output up from Metal4.
+    for net, offset in (("gnp", 14.0), ("gpp", 8.0), ("gpn", 3.0), ("gnn", 3.0)):
+        cap = caps[net]
+        bottom_plate(net, cap, cap[0] + offset, cap[1] - 3.4)
+        trunk(net, cap[0] + offset + 0.5, start.y, cap[1] - 1.4, 1.0, rows)
+    for net, first, second, level in (("sop", "gnp", "gpp", 20.0), ("son", "gpn", "gnn", 18.0)):
+        middle = (caps[first][2] + caps[second][0]) / 2
+        wire(net, "M4", trunks[net][0][0], level, middle + 1.1, level + 1.0)
+        stack(net, middle - 1.1, level, middle + 1.1, level + 2.2, "M4", "TM1")
+        wire(net, "TM1", caps[first][2] - 1.0, level, caps[second][0] + 1.0, cap_y + 5.0)
+
+    # Output: both drains climb one wide trunk, cross under the caps in Metal4 and rise
+    # beside the output cap onto its top plate. RFOUT is the bottom plate.
+    right = max(row.cursor for row in rows)
+    trunk("dp", right + 0.5, loads.y + 7.2, pair_p.y + 4.8, 3.0, rows)
+    wire("dp", "M4", right + 0.5, 14.5, output[0] - 3.0, 17.5)
+    stack("dp", output[0] - 6.0, 14.5, output[0] - 3.0, 17.5, "M4", "TM1")
+    wire("dp", "TM1", output[0] - 6.0, 14.5, output[0] - 3.0, cap_y + 6.0)
+    wire("dp", "TM1", output[0] - 6.0, cap_y + 3.0, output[0] + 3.0, cap_y + 6.0)
+    wire("RFOUT", "M5", output[2], cap_y + 20.0, output[2] + 8.0, cap_y + 24.0)
+    return output[2] + 8.0, bottom
+
+
 # TOP
 
 cells = make_pcells()
 right, height = mixer(0.0, 0.0)
 cap_y, right = key_switch(right + 2.0, 0.0)
+right, low = driver(right + 22.0, cap_y, [])
 # SUPPLY RAILS
 # Metal4 rails under the blocks join every supply trunk, so that no block meets the rest of its
 # supply through the substrate alone.
-for net, low in (("VSS", -6.0), ("VDD", -9.0)):
-    wire(net, "M4", 0.0, low, right, low + 2.0)
+for net, rail in (("VSS", low - 6.0), ("VDD", low - 9.0), ("ENI", low - 12.0), ("ENB", low - 15.0)):
+    wire(net, "M4", 0.0, rail, right, rail + 2.0)
     for box in trunks[net]:
-        wire(net, "M3", box[0], low, box[2], box[1] + 1.0)
+        wire(net, "M3", box[0], rail, box[2], box[1] + 1.0)
 draw_wires()
-for port in "LOP LON D DB ENI ENB IMIX VDD VSS KEYON KEYOFF sop son".split():
+label("RFOUT", "M5", right - 4.0, cap_y + 22.0)
+for port in "LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV VDD VSS".split():
     box = trunks[port][0]
     label(port, "M3", (box[0] + box[2]) / 2, box[3] - 0.5)
 (BUILD / "gds").mkdir(parents=True, exist_ok=True)
