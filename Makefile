@@ -3,7 +3,7 @@ CONFIG := signoff/gazmit.toml
 CORNER ?= tt
 BENCHES := varactor tuning bias carrier burst sleep logic
 
-.PHONY: all tables test unit check burst lock clean $(BENCHES)
+.PHONY: all tables layout layout-png test unit check burst lock clean $(BENCHES)
 
 all: tables test
 
@@ -12,6 +12,13 @@ tables: build/tables/nmos_L0.5_tt.csv
 
 build/tables/nmos_L0.5_tt.csv: tools/tables.py
 	$(PYTHON) tools/tables.py --out build/tables
+
+# CORE LAYOUT
+layout:
+	$(PYTHON) tools/layout_core.py
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/plot_layout.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png
 
 # BENCHES AT ONE CORNER
 $(BENCHES):

@@ -130,7 +130,30 @@ def sleep(args):
     return {"idle_ua": measure.idle_current(time, table["isup"], falls[-1]) * 1e6}
 
 
-BENCHES = {"tuning": tuning, "bias": bias, "carrier": carrier, "burst": burst, "sleep": sleep}
+def core(args):
+    """On/off ratio of the drawn core alone: the RFOUT phasor at the LO with the key on (--window-ns)
+    against the key off (--off-window-ns), both from one record with the LO differential as reference.
+    """
+    from math import log10
+
+    least_on_v = 0.01  # an on-state carrier under this means the core never switched on
+    table = read_wrdata(folder(args) / "core.txt", columns=["v(rfout)", "v(lop)", "v(lon)"])
+    time, rfout = table["time"], table["v(rfout)"]
+    if time[-1] < args.off_window_ns[1] * 1e-9 * 0.999:
+        raise MeasureError("the record ends before the key-off window")
+    lo = table["v(lop)"] - table["v(lon)"]
+    on_start, on_stop = (edge * 1e-9 for edge in args.window_ns)
+    on, _, omega = measure.relative_phasor(time, rfout, lo, on_start, on_stop)
+    off, _, _ = measure.relative_phasor(time, rfout, lo, *(edge * 1e-9 for edge in args.off_window_ns))
+    on_v = abs(measure.phasor(time, rfout, omega, on_start, on_stop))
+    if on_v < least_on_v:
+        raise MeasureError(f"the key-on carrier is {on_v * 1e3:.3g} mV, under {least_on_v * 1e3:g} mV")
+    if abs(off) == 0:
+        raise MeasureError("the key-off phasor is zero")
+    return {"on_off_db": 20 * log10(abs(on) / abs(off)), "on_mv": on_v * 1e3}
+
+
+BENCHES = {"tuning": tuning, "bias": bias, "carrier": carrier, "burst": burst, "sleep": sleep, "core": core}
 
 
 def main(argv=None):

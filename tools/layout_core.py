@@ -381,15 +381,15 @@ def bottom_plate(net, cap, x, y_low):
 
 def key_switch(x, y):
     left = x + 30.0
-    bias = Row(left, y + 2.4, [], [("sip", 4.4, 5.0), ("sin", 5.4, 6.0), ("sop", 6.4, 7.0), ("son", 7.4, 8.0)],
-               gap=1.0)
+    bias = Row(left, y + 2.4, [], [("sop", 4.4, 5.0), ("son", 5.4, 6.0), ("VSS", 6.4, 7.4), ("sip", 7.8, 8.4),
+                                   ("sin", 8.8, 9.4)], gap=1.0)
     for net in ("sop", "sip", "sin", "son"):
         bias.add(BIAS, ("VSS", net), None)
     bias.close()
 
-    switch = Row(left, bias.y + 8.0 + 0.8 + 4.4, ["KEYON", "KEYOFF"],
-                 [("VSS", 0.2, 0.8), ("sip", 1.2, 2.0), ("sin", 2.4, 3.2), ("midp", 3.6, 4.4),
-                  ("midn", 4.8, 5.6), ("sop", 6.4, 7.2), ("son", 7.6, 8.4)])
+    switch = Row(left, bias.y + 9.4 + 0.8 + 4.4, ["KEYON", "KEYOFF"],
+                 [("sip", 0.2, 1.0), ("sin", 1.4, 2.2), ("VSS", 2.6, 3.2), ("midp", 3.6, 4.4),
+                  ("midn", 4.8, 5.6), ("VSS", 6.0, 6.6), ("sop", 7.0, 7.8), ("son", 8.2, 9.0)])
     switch.add(CLAMP, ("VSS", "sop"), "KEYOFF")
     switch.add(CLAMP, ("VSS", "sip"), "KEYOFF")
     switch.add(SERIES, ("midp", "sip", "midp", "sip", "midp"), "KEYON")
@@ -402,13 +402,13 @@ def key_switch(x, y):
     switch.close()
 
     rows = [bias, switch]
-    cap_y = switch.y + 8.4 + 4.0
+    cap_y = switch.y + 9.0 + 4.0
     caps = {"sip": capacitor(INPUT_CAP, x, cap_y, "mixp", "sip")}
     caps["sin"] = capacitor(INPUT_CAP, caps["sip"][2] + 3.5, cap_y, "mixn", "sin")
     for net, cap in caps.items():
         middle = (cap[0] + cap[2]) / 2 - 1.0
-        bottom_plate(net, cap, middle, switch.y + 8.4 + 0.6)
-        trunk(net, middle + 0.5, bias.bottom(), switch.y + 11.0, 1.0, rows)
+        bottom_plate(net, cap, middle, switch.y + 9.0 + 0.6)
+        trunk(net, middle + 0.5, bias.bottom(), switch.y + 11.6, 1.0, rows)
     # The mixer outputs climb beside the input caps to their top plates. mixn crosses over the
     # mixp cap in TopMetal1, clear of its plate.
     mixp, mixn = trunks["mixp"][0], trunks["mixn"][0]
@@ -420,15 +420,15 @@ def key_switch(x, y):
     wire("mixn", "TM1", mixn[0] - 0.75, high, reach + 1.25, high + 2.5)
     wire("mixn", "TM1", reach - 1.25, caps["sin"][3] - 2.0, reach + 1.25, high + 2.5)
 
-    # The switch outputs leave on Metal4 under the driver caps, at 20 and 18 um.
+    # The switch outputs leave on Metal4 under the driver caps, clear of the sin straps.
     right = switch.cursor + 1.0
-    trunk("sop", right, bias.bottom(), switch.y + 8.6, 1.0, rows)
-    trunk("son", right + 1.6, bias.bottom(), switch.y + 8.6, 1.0, rows)
+    trunk("sop", right, bias.bottom(), switch.y + 9.2, 1.0, rows)
+    trunk("son", right + 1.6, bias.bottom(), switch.y + 9.2, 1.0, rows)
     wire("sop", "M4", right, 20.0, right + 1.0, 21.0)
-    wire("son", "M4", right + 1.6, 18.0, right + 2.6, 19.0)
+    wire("son", "M4", right + 1.6, 22.6, right + 2.6, 23.6)
     trunk("KEYON", x + 25.0, y - 3.0, switch.y, 0.8, rows)
     trunk("KEYOFF", x + 26.5, y - 3.0, switch.y, 0.8, rows)
-    trunk("VSS", x + 28.0, y - 3.0, switch.y + 1.0, 1.0, rows)
+    trunk("VSS", x + 28.0, y - 3.0, switch.y + 7.0, 1.0, rows)
     return cap_y, caps["sin"][2] + 3.5
 
 
@@ -449,7 +449,7 @@ def driver(x, cap_y, rows_above):
         cap_x = caps[net][2] + gap
     output = capacitor(BLOCK_CAP, cap_x, cap_y, "dp", "RFOUT")
 
-    left = x
+    left = (caps["gpp"][0] + caps["gpn"][2]) / 2 - 17.0
     pair_p = Row(left, 15.0, ["gpp", "gpn"], [("VDD", 0.3, 1.8), ("dp", 2.6, 4.6)], tie="VDD")
     pair_p.add(DRIVE_P, fingers("VDD", "dp", 16), "gpp")
     pair_p.add(DRIVE_P, ["VDD"] * 33, "gpn")
@@ -515,15 +515,15 @@ def driver(x, cap_y, rows_above):
     bottom = source.bottom()
     nets = ["VSS", "VDD", "ENI", "ENB", "IDRV", "pg", "rep", "prep", "pdg", "sense", "sense_b", "kick"]
     for index, net in enumerate(nets):
-        trunk(net, x - 21.0 + 1.45 * index, bottom, pair_p.y + 5.0, 1.0 if net in ("VSS", "VDD") else 0.8, rows)
+        trunk(net, left - 21.0 + 1.45 * index, bottom, pair_p.y + 5.0, 1.0 if net in ("VSS", "VDD") else 0.8, rows)
 
     # Gate caps: bottom plates drop to the rows, and each phase's top plates are bridged in
     # TopMetal1 over the stack that brings the switch output up from Metal4.
-    for net, offset in (("gnp", 14.0), ("gpp", 8.0), ("gpn", 3.0), ("gnn", 3.0)):
+    for net, offset in (("gnp", 14.0), ("gpp", 20.0), ("gpn", 3.0), ("gnn", 3.0)):
         cap = caps[net]
         bottom_plate(net, cap, cap[0] + offset, cap[1] - 3.4)
         trunk(net, cap[0] + offset + 0.5, start.y, cap[1] - 1.4, 1.0, rows)
-    for net, first, second, level in (("sop", "gnp", "gpp", 20.0), ("son", "gpn", "gnn", 18.0)):
+    for net, first, second, level in (("sop", "gnp", "gpp", 20.0), ("son", "gpn", "gnn", 22.6)):
         middle = (caps[first][2] + caps[second][0]) / 2
         wire(net, "M4", trunks[net][0][0], level, middle + 1.1, level + 1.0)
         stack(net, middle - 1.1, level, middle + 1.1, level + 2.2, "M4", "TM1")
