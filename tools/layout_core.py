@@ -561,4 +561,5 @@ for port in "LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV VDD VSS".split():
     label(port, "M3", (box[0] + box[2]) / 2, box[3] - 0.5)
 (BUILD / "gds").mkdir(parents=True, exist_ok=True)
 library.write_gds(str(BUILD / "gds" / "core.gds"))
-print(f"core: {right:.1f} um by {height:.1f} um")
+(x0, y0), (x1, y1) = top.bounding_box()
+print(f"core: {x1 - x0:.1f} um by {y1 - y0:.1f} um")
