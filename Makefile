@@ -18,7 +18,7 @@ layout:
 	$(PYTHON) tools/layout_core.py
 
 layout-png: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/plot_layout.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png
+	$(PYTHON) tools/plot_layout.py build/gds/core.gds doc/core_layout.png
 
 # BENCHES AT ONE CORNER
 $(BENCHES):

@@ -5,6 +5,8 @@ xrlp VDD OUTP VSS rppd w=4u l=2.5u  ; 180 ohm, 0.49 V of drop at 5.4 mA
 xrln VDD OUTN VSS rppd w=4u l=2.5u
 
 * DATA QUAD
+* Each quad and LO pair device is drawn as two common-centroid units of two fingers, so its
+* source area is that of four outer diffusions.
 * The quad gates swing rail to rail, so the quad only steers and its mismatch moves DC alone.
 xmq1 OUTP D srcp VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; 42 uA/um at 2.7 mA, Vgs 0.64 V at tt leaves srcp near 0.5 V
 xmq2 OUTN DB srcp VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; as xmq1, matched in the quad

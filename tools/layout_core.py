@@ -254,6 +254,15 @@ def trunk(net, x, y0, y1, width, rows, level="M3"):
     return box
 
 
+def channel(nets, x, y0, y1, rows, wide=("VSS", "VDD")):
+    """Trunks side by side from x, 3 um wide for the supply and tail currents, else 0.8 um."""
+    for net in nets:
+        width = 3.0 if net in wide else 0.8
+        trunk(net, x, y0, y1, width, rows)
+        x += width + 0.6
+    return x
+
+
 # DEVICES
 QUAD = device("nmos", w=32, l=0.13, ng=2)
 QUAD_DUMMY = device("nmos", w=16, l=0.13, ng=1)
@@ -298,7 +307,7 @@ def nwell(row, top_y):
 # come in on trunks at the left, the outputs leave on trunks at the right.
 
 def mixer(x, y):
-    left = x + 18.0
+    left = x + 25.0
     holds = Row(left, y + 3.4, ["ENI"], [("VDD", 1.6, 2.2), ("srcp", 2.8, 3.4), ("srcn", 4.0, 4.6),
                                           ("tail", 5.2, 5.8)], tie="VDD")
     holds.add(SMALL_P, ("VDD", "srcp"), "ENI")
@@ -309,13 +318,13 @@ def mixer(x, y):
 
     base = holds.y + 5.8 + 0.8 + 4.4
     tail = Row(left, base, ["IMIX", "ENB"], [("VSS", 0.2, 1.2), ("tail", 1.8, 2.8), ("IMIX", 3.6, 4.2),
-                                             ("tail", 4.8, 6.8)])
+                                             ("tail", 4.8, 6.8), ("VSS", 7.4, 9.4)])
     tail.add(SMALL_N, ("VSS", "IMIX"), "ENB")
     tail.add(MIRROR, ("VSS", "IMIX"), "IMIX")
     tail.add(TAIL, ["VSS", "tail"] * 32 + ["VSS"], "IMIX")
     tail.close()
 
-    base = tail.y + 6.8 + 0.8 + 4.4
+    base = tail.y + 9.4 + 0.8 + 4.4
     lo = Row(left, base, ["LOP", "LON"], [("tail", 0.5, 3.5), ("srcp", 5.0, 7.0), ("srcn", 9.0, 11.0),
                                           ("tail", 12.5, 15.5)])
     lo.add(QUAD_DUMMY, None, "VSS", tie=True)
@@ -343,9 +352,7 @@ def mixer(x, y):
     rows = [holds, tail, lo, quad, loads]
     bottom, height = holds.bottom(), loads.y + 5.4 - holds.bottom()
     nets = ["VSS", "VDD", "tail", "srcp", "srcn", "IMIX", "ENB", "ENI", "LOP", "LON", "D", "DB"]
-    for index, net in enumerate(nets):
-        width = 2.0 if net in ("VSS", "VDD", "tail") else 0.8
-        trunk(net, x + 0.5 + 1.45 * index, bottom, bottom + height, width if width < 1 else 1.0, rows)
+    channel(nets, x + 0.5, bottom, bottom + height, rows, wide=("VSS", "VDD", "tail"))
     right = max(row.cursor for row in rows) + 1.0
     trunk("mixp", right, quad.y - 1.0, loads.y, 1.0, rows)
     trunk("mixn", right + 2.0, quad.y - 1.0, loads.y, 1.0, rows)
@@ -450,13 +457,14 @@ def driver(x, cap_y, rows_above):
     output = capacitor(BLOCK_CAP, cap_x, cap_y, "dp", "RFOUT")
 
     left = (caps["gpp"][0] + caps["gpn"][2]) / 2 - 17.0
-    pair_p = Row(left, 15.0, ["gpp", "gpn"], [("VDD", 0.3, 1.8), ("dp", 2.6, 4.6)], tie="VDD")
+    pair_p = Row(left, 15.0, ["gpp", "gpn"], [("VDD", 0.3, 1.8), ("dp", 2.6, 4.6), ("VDD", 5.4, 7.4)], tie="VDD")
     pair_p.add(DRIVE_P, fingers("VDD", "dp", 16), "gpp")
     pair_p.add(DRIVE_P, ["VDD"] * 33, "gpn")
     pair_p.close()
     nwell(pair_p, 5.4)
 
-    pair_n = Row(left, pair_p.bottom() - 2.0 - 5.0, ["gnp", "gnn"], [("VSS", 0.3, 1.8), ("dp", 2.6, 4.6)])
+    pair_n = Row(left, pair_p.bottom() - 2.0 - 7.4, ["gnp", "gnn"],
+                 [("VSS", 0.3, 1.8), ("dp", 2.6, 4.6), ("VSS", 5.4, 7.4)])
     pair_n.add(DRIVE_N, fingers("VSS", "dp", 12), "gnp")
     pair_n.add(DRIVE_N, ["VSS"] * 25, "gnn")
     pair_n.close()
@@ -514,8 +522,7 @@ def driver(x, cap_y, rows_above):
     rows = [pair_p, pair_n, loads, bias, start, source]
     bottom = source.bottom()
     nets = ["VSS", "VDD", "ENI", "ENB", "IDRV", "pg", "rep", "prep", "pdg", "sense", "sense_b", "kick"]
-    for index, net in enumerate(nets):
-        trunk(net, left - 21.0 + 1.45 * index, bottom, pair_p.y + 5.0, 1.0 if net in ("VSS", "VDD") else 0.8, rows)
+    channel(nets, left - 22.0, bottom, pair_p.y + 7.6, rows)
 
     # Gate caps: bottom plates drop to the rows, and each phase's top plates are bridged in
     # TopMetal1 over the stack that brings the switch output up from Metal4.
@@ -550,8 +557,9 @@ right, low = driver(right + 22.0, cap_y, [])
 # SUPPLY RAILS
 # Metal4 rails under the blocks join every supply trunk, so that no block meets the rest of its
 # supply through the substrate alone.
-for net, rail in (("VSS", low - 6.0), ("VDD", low - 9.0), ("ENI", low - 12.0), ("ENB", low - 15.0)):
-    wire(net, "M4", 0.0, rail, right, rail + 2.0)
+for net, rail, width in (("VSS", low - 8.0, 4.0), ("VDD", low - 13.0, 4.0), ("ENI", low - 16.0, 2.0),
+                         ("ENB", low - 19.0, 2.0)):
+    wire(net, "M4", 0.0, rail, right, rail + width)
     for box in trunks[net]:
         wire(net, "M3", box[0], rail, box[2], box[1] + 1.0)
 draw_wires()
