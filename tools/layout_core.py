@@ -479,20 +479,7 @@ def driver(x, cap_y, rows_above):
     loads.add(DRAIN_LOAD, ("VDD", "dp"), None)
     loads.close()
 
-    bias = Row(left, loads.bottom() - 2.0 - 10.0, ["IDRV", "rep", "ENB"],
-               [("VSS", 0.3, 1.0), ("IDRV", 5.4, 6.0), ("pg", 6.4, 7.0), ("prep", 7.4, 8.0), ("rep", 8.4, 9.0),
-                ("sense", 9.4, 10.0)])
-    bias.add(SMALL_N, ("VSS", "IDRV"), "ENB")
-    bias.add(INPUT_N, fingers("VSS", "IDRV", 1), "IDRV")
-    bias.add(MIRROR_N, ["VSS", "pg", "VSS", "pg"], "IDRV")
-    bias.add(SINK_N, ("VSS", "prep"), "IDRV")
-    bias.add(REPLICA_N, ("VSS", "rep"), "rep")
-    bias.add(WIDE_N, ("VSS", "rep"), "ENB")
-    bias.add(SENSE_N, ("VSS", "sense"), "rep")
-    bias.add(SMALL_N, ("VSS", "sense"), "ENB")
-    bias.close()
-
-    start = Row(left, bias.bottom() - 2.0 - 10.7, ["ENB", "ENI", "sense", "sense_b", "kick"],
+    start = Row(left, loads.bottom() - 2.0 - 10.7, ["ENB", "ENI", "sense", "sense_b", "kick"],
                 [("VSS", 0.3, 0.9), ("gpp", 1.3, 1.9), ("gpn", 2.3, 2.9), ("prep", 3.3, 3.9), ("pdg", 4.3, 4.9),
                  ("sense_b", 5.3, 5.9), ("kick", 6.3, 6.9), ("gnp", 7.3, 8.1), ("gnn", 8.5, 9.3),
                  ("VDD", 9.7, 10.7)])
@@ -505,7 +492,23 @@ def driver(x, cap_y, rows_above):
     start.add(KICK_N, ("gnn", "VDD", "gnn"), "kick")
     start.close()
 
-    source = Row(left, start.bottom() - 2.0 - 10.7, ["pg", "pdg", "ENI", "sense", "sense_b"],
+    # The bias and start-up sources stand in a second column under the output cap, with a
+    # channel of their own. Nets that both columns use are linked in Metal4 at 0 to 7 um.
+    beside = output[0] + 19.0
+    bias = Row(beside, 2.0, ["IDRV", "rep", "ENB"],
+               [("VSS", 0.3, 1.0), ("IDRV", 5.4, 6.0), ("pg", 6.4, 7.0), ("prep", 7.4, 8.0), ("rep", 8.4, 9.0),
+                ("sense", 9.4, 10.0)])
+    bias.add(SMALL_N, ("VSS", "IDRV"), "ENB")
+    bias.add(INPUT_N, fingers("VSS", "IDRV", 1), "IDRV")
+    bias.add(MIRROR_N, ["VSS", "pg", "VSS", "pg"], "IDRV")
+    bias.add(SINK_N, ("VSS", "prep"), "IDRV")
+    bias.add(REPLICA_N, ("VSS", "rep"), "rep")
+    bias.add(WIDE_N, ("VSS", "rep"), "ENB")
+    bias.add(SENSE_N, ("VSS", "sense"), "rep")
+    bias.add(SMALL_N, ("VSS", "sense"), "ENB")
+    bias.close()
+
+    source = Row(beside, bias.bottom() - 2.0 - 10.7, ["pg", "pdg", "ENI", "sense", "sense_b"],
                  [("VDD", 0.3, 1.3), ("pg", 1.7, 2.5), ("rep", 2.9, 3.7), ("prep", 4.1, 4.7), ("pdg", 5.1, 5.7),
                   ("sense", 6.1, 6.7), ("sense_b", 7.1, 7.7), ("kick", 8.1, 8.7)], tie="VDD")
     source.add(SOURCE_P, fingers("VDD", "pg", 4), "pg")
@@ -519,10 +522,16 @@ def driver(x, cap_y, rows_above):
     source.close()
     nwell(source, 7.9)
 
-    rows = [pair_p, pair_n, loads, bias, start, source]
-    bottom = source.bottom()
-    nets = ["VSS", "VDD", "ENI", "ENB", "IDRV", "pg", "rep", "prep", "pdg", "sense", "sense_b", "kick"]
-    channel(nets, left - 22.0, bottom, pair_p.y + 7.6, rows)
+    column = [pair_p, pair_n, loads, start]
+    rows = column + [bias, source]
+    bottom = min(start.bottom(), source.bottom())
+    shared = ["rep", "prep", "pdg", "sense", "sense_b", "kick"]
+    channel(["VSS", "VDD", "ENI", "ENB"] + shared, left - 19.0, start.bottom(), pair_p.y + 7.6, column)
+    channel(["VSS", "VDD", "ENI", "ENB", "IDRV", "pg"] + shared, output[0] - 3.0, source.bottom(), bias.y + 10.2,
+            [bias, source])
+    for index, net in enumerate(shared):
+        near, far = trunks[net][-2:]
+        wire(net, "M4", near[0], 1.2 * index, far[2], 1.2 * index + 0.8)
 
     # Gate caps: bottom plates drop to the rows, and each phase's top plates are bridged in
     # TopMetal1 over the stack that brings the switch output up from Metal4.
@@ -538,7 +547,7 @@ def driver(x, cap_y, rows_above):
 
     # Output: both drains climb one wide trunk, cross under the caps in Metal4 and rise
     # beside the output cap onto its top plate. RFOUT is the bottom plate.
-    right = max(row.cursor for row in rows)
+    right = max(row.cursor for row in column)
     trunk("dp", right + 0.5, loads.y + 7.2, pair_p.y + 4.8, 3.0, rows)
     wire("dp", "M4", right + 0.5, 14.5, output[0] - 3.0, 17.5)
     stack("dp", output[0] - 6.0, 14.5, output[0] - 3.0, 17.5, "M4", "TM1")
