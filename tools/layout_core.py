@@ -2,7 +2,6 @@
 """Draws the Gazmit core (mixer, key switch, driver) from kit PCells into build/gds/core.gds."""
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
@@ -215,26 +214,26 @@ class Row:
         self.drop(nets[0], centre, low[3])
         self.rise(nets[1], centre - 0.08, centre + 0.08, high[1])
 
-    def close(self, ties=True):
+    def close(self):
         right = self.cursor - self.gap
         for net, y0, y1 in self.strap_list:
             self.straps.append((net, wire(net, "M2", self.x, self.y + y0, right, self.y + y1)))
         for net in self.gate_nets:
             y0, y1 = self.gate_y(net)
             self.straps.append((net, wire(net, "M2", self.x, y0, right, y1)))
-        if ties:
-            y0 = self.y - 1.4 - len(self.gate_nets)
-            name, width, pitch = (PTAP, 4.0, 4.6) if self.tie == "VSS" else (NTAP, 2.0, 12.0)
-            count = max(1, int((right - self.x + 0.6) // pitch))
-            spots = [self.x + index * pitch for index in range(count)]
-            if self.tie == "VSS" and spots[-1] + width < right - 0.1:
-                spots.append(max(right - width, spots[-1] + pitch))
-            for spot in spots:
-                top.add(gdstk.Reference(cells[name], (spot, y0 - 1.0)))
-            stop = spots[-1] + width
-            wire(self.tie, "M1", self.x + 0.2, y0 - 0.85, stop - 0.2, y0 - 0.15)
-            self.straps.append((self.tie, wire(self.tie, "M2", self.x, y0 - 1.0, max(right, stop), y0)))
-        return self
+
+        # TIE STRIP
+        y0 = self.y - 1.4 - len(self.gate_nets)
+        name, width, pitch = (PTAP, 4.0, 4.6) if self.tie == "VSS" else (NTAP, 2.0, 12.0)
+        count = max(1, int((right - self.x + 0.6) // pitch))
+        spots = [self.x + index * pitch for index in range(count)]
+        if self.tie == "VSS" and spots[-1] + width < right - 0.1:
+            spots.append(max(right - width, spots[-1] + pitch))
+        for spot in spots:
+            top.add(gdstk.Reference(cells[name], (spot, y0 - 1.0)))
+        stop = spots[-1] + width
+        wire(self.tie, "M1", self.x + 0.2, y0 - 0.85, stop - 0.2, y0 - 0.15)
+        self.straps.append((self.tie, wire(self.tie, "M2", self.x, y0 - 1.0, max(right, stop), y0)))
 
     def bottom(self):
         return self.y - 1.4 - len(self.gate_nets) - 1.0
@@ -383,8 +382,9 @@ def bottom_plate(net, cap, x, y_low):
 
 
 # KEY SWITCH
-# Two rows under the four coupling caps: the bias resistors, then the switches with their clamps.
-# The series devices and clamps stand mirrored about the shunt.
+# Two rows under the input coupling caps: the bias resistors, then the switches with their clamps.
+# The series devices and clamps stand mirrored about the shunt. Grounded straps separate the
+# switch inputs from its outputs, because a femtofarad between them sets the off-state leak.
 
 def key_switch(x, y):
     left = x + 30.0
@@ -440,15 +440,15 @@ def key_switch(x, y):
 
 
 # DRIVER
-# Rows from the top: the current-reuse pair (PMOS main and dummy, then NMOS main and dummy), the
-# gate bias resistors with the drain load, two rows of NMOS bias and start-up devices and one of
-# PMOS. The coupling caps stand in the cap row, the output block to their right.
+# Rows from the top, under the gate coupling caps: the current-reuse pair (PMOS main and dummy,
+# then NMOS main and dummy), the gate bias resistors with the drain load, and the start-up row.
+# The output block is the last cap of the cap row.
 
 def fingers(source, drain, count):
     return [source, drain] * count + [source]
 
 
-def driver(x, cap_y, rows_above):
+def driver(x, cap_y):
     caps = {}
     cap_x = x
     for net, top_net, gap in (("gnp", "sop", 5.0), ("gpp", "sop", 3.5), ("gpn", "son", 5.0), ("gnn", "son", 8.0)):
@@ -560,9 +560,10 @@ def driver(x, cap_y, rows_above):
 # TOP
 
 cells = make_pcells()
-right, height = mixer(0.0, 0.0)
+right, _ = mixer(0.0, 0.0)
 cap_y, right = key_switch(right + 2.0, 0.0)
-right, low = driver(right + 22.0, cap_y, [])
+right, low = driver(right + 22.0, cap_y)
+
 # SUPPLY RAILS
 # Metal4 rails under the blocks join every supply trunk, so that no block meets the rest of its
 # supply through the substrate alone.
@@ -572,6 +573,8 @@ for net, rail, width in (("VSS", low - 8.0, 4.0), ("VDD", low - 13.0, 4.0), ("EN
     for box in trunks[net]:
         wire(net, "M3", box[0], rail, box[2], box[1] + 1.0)
 draw_wires()
+
+# PORTS
 label("RFOUT", "M5", right - 4.0, cap_y + 22.0)
 for port in "LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV VDD VSS".split():
     box = trunks[port][0]

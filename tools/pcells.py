@@ -1,7 +1,5 @@
-# Writes each kit device that the core layout asks for into its own GDS, one PCell at a time.
-# Run by tools/layout_core.py as
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/pcells.py -rd request=FILE
-# where each line of FILE reads: CELL PCELL OUT.gds key=value ...
+# Writes each kit device that tools/layout_core.py asks for into its own GDS, one PCell at a time.
+# Each line of the request file reads: CELL PCELL OUT.gds key=value ...
 import pya
 
 library = pya.Library.library_by_name("SG13_dev")
