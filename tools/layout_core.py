@@ -562,6 +562,8 @@ def driver(x, cap_y):
 cells = make_pcells()
 right, _ = mixer(0.0, 0.0)
 cap_y, right = key_switch(right + 2.0, 0.0)
+# The input and gate caps stand 25 um apart. With 8 um between their facing plates the
+# off-state ratio fell from 53 to 44 dB at tt.
 right, low = driver(right + 22.0, cap_y)
 
 # SUPPLY RAILS
