@@ -25,7 +25,7 @@ def record(path, on=0.15, off=0.0015, frequency=4e9, phase=0.9, off_phase=2.0, s
 
 
 def run(folder, capsys):
-    code = post.main(["core", "--dir", str(folder)])
+    code = post.main(["core", "--dir", str(folder), "--window-ns", "25", "32", "--off-window-ns", "37", "44"])
     printed = capsys.readouterr()
     figures = dict(line.split(" = ") for line in printed.out.splitlines())
     return code, {name: float(value) for name, value in figures.items()}, printed.err
