@@ -306,16 +306,16 @@ def nwell(row, top_y):
 # come in on trunks at the left, the outputs leave on trunks at the right.
 
 def mixer(x, y):
-    left = x + 25.0
-    holds = Row(left, y + 3.4, ["ENI"], [("VDD", 1.6, 2.2), ("srcp", 2.8, 3.4), ("srcn", 4.0, 4.6),
-                                          ("tail", 5.2, 5.8)], tie="VDD")
+    left = x + 33.0
+    holds = Row(left, y + 3.4, ["ENI"], [("VDD", 1.6, 2.2), ("srcp", 2.8, 3.4), ("tail", 4.0, 4.6),
+                                          ("srcn", 5.2, 5.8), ("VDD", 6.4, 7.0)], tie="VDD")
     holds.add(SMALL_P, ("VDD", "srcp"), "ENI")
     holds.add(SMALL_P, ("VDD", "srcn"), "ENI")
     holds.add(SMALL_P, ("VDD", "tail"), "ENI")
     holds.close()
     nwell(holds, 1.4)
 
-    base = holds.y + 5.8 + 0.8 + 4.4
+    base = holds.y + 7.0 + 0.8 + 4.4
     tail = Row(left, base, ["IMIX", "ENB"], [("VSS", 0.2, 1.2), ("tail", 1.8, 2.8), ("IMIX", 3.6, 4.2),
                                              ("tail", 4.8, 6.8), ("VSS", 7.4, 9.4)])
     tail.add(SMALL_N, ("VSS", "IMIX"), "ENB")
@@ -349,8 +349,10 @@ def mixer(x, y):
     loads.close()
 
     rows = [holds, tail, lo, quad, loads]
+    # The LO and source trunks sit mirrored about the tail, between grounded trunks, so that both
+    # LO phases see the same neighbours and neither passes next to the data.
     bottom, height = holds.bottom(), loads.y + 5.4 - holds.bottom()
-    nets = ["VSS", "VDD", "tail", "srcp", "srcn", "IMIX", "ENB", "ENI", "LOP", "LON", "D", "DB"]
+    nets = ["VSS", "VDD", "D", "DB", "IMIX", "ENB", "ENI", "VSS", "LOP", "srcp", "tail", "srcn", "LON", "VSS"]
     channel(nets, x + 0.5, bottom, bottom + height, rows, wide=("VSS", "VDD", "tail"))
     right = max(row.cursor for row in rows) + 1.0
     trunk("mixp", right, quad.y - 1.0, loads.y, 1.0, rows)
