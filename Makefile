@@ -5,7 +5,7 @@ BENCHES := varactor tuning bias stability carrier burst sleep logic
 CROSSINGS := ff_low_hot_bcs ff_low_hot_wcs ff_low_cold_bcs ff_low_cold_wcs ss_hot_bcs ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := tuning bias stability logic carrier burst
 
-.PHONY: all tables test unit check burst lock clean crossings $(BENCHES)
+.PHONY: all tables layout layout-png test unit check burst lock clean crossings $(BENCHES)
 
 all: tables test
 
@@ -14,6 +14,13 @@ tables: build/tables/nmos_L0.5_tt.csv
 
 build/tables/nmos_L0.5_tt.csv: tools/tables.py
 	$(PYTHON) tools/tables.py --out build/tables
+
+# CORE LAYOUT
+layout:
+	$(PYTHON) tools/layout_core.py
+
+layout-png: layout
+	$(PYTHON) tools/plot_layout.py build/gds/core.gds doc/core_layout.png
 
 # BENCHES AT ONE CORNER
 $(BENCHES):
