@@ -53,7 +53,7 @@ check:
 	done; \
 	exit $$status
 
-test: unit check
+test: layout unit check
 
 clean:
 	rm -rf build
