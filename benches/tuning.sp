@@ -1,4 +1,4 @@
-Gazmit tuning: VCO from enable at VTUNE 0.2 V and 1.0 V, two 45 ns runs at a 2 ps print step
+Gazmit tuning: VCO from enable, 45 ns runs at VTUNE 0.2 and 1.0 V and 24 ns runs at 0.4 and 0.8 V, 2 ps print step
 
 * SUPPLY
 vsup vsup 0 {vdd}
@@ -40,6 +40,8 @@ xesd_vss vdd rfout 0 diodevss_2kv
 rload rfout 0 50
 
 .control
+* The print step is also the largest time step. 2 ps reads the frequency; 10 ps reads a 4 GHz
+* carrier about 0.5 % low (DR13).
 save v(en) v(tankp) v(tankn) v(vtune) v(vdd) v(xvco.tune_p) v(xvco.tail) i(vvco_supply)
 set wr_singlescale
 set wr_vecnames
@@ -48,15 +50,18 @@ set wr_vecnames
 tran 2p 45n
 wrdata tuning_low.txt v(tankp) v(tankn) v(en)
 let common = (v(tankp) + v(tankn))/2
+let gate_p = v(xvco.tune_p)
 let bias_p = v(xvco.tune_p) - v(vtune)
 let tail_vsd = v(vdd) - v(xvco.tail)
 meas tran cm avg common from=35n to=45n
+meas tran gate avg gate_p from=35n to=45n
 meas tran varactor avg bias_p from=35n to=45n
 meas tran peak max v(tankp) from=35n to=45n
 meas tran trough min v(tankp) from=35n to=45n
 meas tran tail avg tail_vsd from=35n to=45n
 meas tran supply avg i(vvco_supply) from=35n to=45n
 echo tank_cm_vtune02_v = $&cm
+echo varactor_gate_vtune02_v = $&gate
 echo varactor_bias_vtune02_v = $&varactor
 let value = (peak - trough)/2
 echo amplitude_se_vtune02_v = $&value
@@ -69,20 +74,47 @@ alter vtune_in dc = 1.0
 tran 2p 45n
 wrdata tuning_high.txt v(tankp) v(tankn) v(en)
 let common = (v(tankp) + v(tankn))/2
+let gate_p = v(xvco.tune_p)
 let bias_p = v(xvco.tune_p) - v(vtune)
 let tail_vsd = v(vdd) - v(xvco.tail)
 meas tran cm avg common from=35n to=45n
+meas tran gate avg gate_p from=35n to=45n
 meas tran varactor avg bias_p from=35n to=45n
 meas tran peak max v(tankp) from=35n to=45n
 meas tran trough min v(tankp) from=35n to=45n
 meas tran tail avg tail_vsd from=35n to=45n
 meas tran supply avg i(vvco_supply) from=35n to=45n
 echo tank_cm_vtune10_v = $&cm
+echo varactor_gate_vtune10_v = $&gate
 echo varactor_bias_vtune10_v = $&varactor
 let value = (peak - trough)/2
 echo amplitude_se_vtune10_v = $&value
 echo tail_vsd_vtune10_v = $&tail
 let value = supply*1e3
 echo vco_supply_vtune10_ma = $&value
+
+* VTUNE 0.4 V, SHORT
+* Only the frequency is read, over 19 to 24 ns (the post script), to show where 4.00 GHz falls.
+alter vtune_in dc = 0.4
+tran 2p 24n
+wrdata tuning_v04.txt v(tankp) v(tankn) v(en)
+let common = (v(tankp) + v(tankn))/2
+let gate_p = v(xvco.tune_p)
+meas tran cm avg common from=19n to=24n
+meas tran gate avg gate_p from=19n to=24n
+echo tank_cm_vtune04_v = $&cm
+echo varactor_gate_vtune04_v = $&gate
+
+* VTUNE 0.8 V, SHORT
+* Only the frequency is read, over 19 to 24 ns (the post script), to show where 4.00 GHz falls.
+alter vtune_in dc = 0.8
+tran 2p 24n
+wrdata tuning_v08.txt v(tankp) v(tankn) v(en)
+let common = (v(tankp) + v(tankn))/2
+let gate_p = v(xvco.tune_p)
+meas tran cm avg common from=19n to=24n
+meas tran gate avg gate_p from=19n to=24n
+echo tank_cm_vtune08_v = $&cm
+echo varactor_gate_vtune08_v = $&gate
 .endc
 .end

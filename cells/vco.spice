@@ -1,10 +1,12 @@
 .subckt vco VTUNE ENI ENB KICK IBIAS OUTP OUTN VDD VSS
 
 * COIL
-* Lumped 2.42 nH differential coil with the specified Q of 10 at 4 GHz (6.08 ohm in series).
+* Lumped 2.7 nH differential coil with the specified Q of 10 at 4 GHz (6.79 ohm in series).
 * The kit has no inductor model, and 10 is a modest Q for a spiral of this size on top metal.
-lcoil OUTP coil_mid 2.42n
-rcoil coil_mid OUTN 6.08
+* 2.7 nH puts 4.00 GHz near VTUNE 0.65 V at tt with the varactor gates at 0.7 of the tank
+* common mode (2.42 nH put it near 0.75 V).
+lcoil OUTP coil_mid 2.7n
+rcoil coil_mid OUTN 6.79
 cwinding OUTP OUTN 20f  ; interwinding
 csubp OUTP VSS 30f      ; winding to substrate
 csubn OUTN VSS 30f      ; winding to substrate
@@ -22,17 +24,25 @@ xrpp cross_p VSS VSS rppd w=0.5u l=8u       ; 4.2 kohm, 1.7 ns with the coupling
 xrpn cross_n VSS VSS rppd w=0.5u l=8u       ; as xrpp
 
 * VARACTORS
-* Gates AC coupled to the tank and returned to VSS, wells and diffusions on VTUNE, so the
-* bias is VSS - VTUNE whatever the supply. Capacitance rises with VTUNE, so the frequency falls.
-* The gate return is a compromise. The 0.47 V common-mode step at enable lifts the gates by
-* 0.35 V, which decays with a 5 ns time constant and pulls the frequency for about 20 ns. A
-* smaller resistor would settle faster but costs tank Q through the coupling capacitor.
+* Wells and diffusions on VTUNE, gates AC coupled to the tank, so the varactor works in
+* depletion and inversion (gate below the well) and its capacitance rises with VTUNE.
+* Each gate is returned to a divider between its own tank node and VSS (1.43 and 3.35 kohm),
+* so its DC bias is 0.70 of the tank common mode, 0.30 to 0.33 V over the corners. That moves
+* the inversion knee from VTUNE 0.3 V (gates at VSS) to about 0.65 V, and 4.00 GHz falls at
+* VTUNE 0.55 to 0.75 V over the corners.
+* The divider draws current only from the tank: in sleep the tank is held at VSS, so the gate
+* bias is off and draws nothing. At enable the tank common-mode step reaches each gate twice,
+* through the coupling capacitor (a share Ccv/(Ccv + Cvar), about 0.7 near 4 GHz) and through
+* the divider (0.70), so the two agree near 4 GHz and the gate lands close to its final bias at
+* once; what is left settles with 1 kohm times (Ccv + Cvar), about 4 ns.
 xvp VTUNE tune_p VTUNE VTUNE sg13_lv_pmos w=5u l=1u m=28 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; 140 um, 0.43 to 1.75 pF, L 1 um for a 4:1 C-V swing
 xvn VTUNE tune_n VTUNE VTUNE sg13_lv_pmos w=5u l=1u m=28 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; as xvp
 xcvp OUTP tune_p cap_cmim w=44u l=44u  ; 2.9 pF, 1.7 times the varactor maximum
 xcvn OUTN tune_n cap_cmim w=44u l=44u  ; as xcvp
-xrvp tune_p VSS VSS rppd w=0.5u l=2.2u  ; 1.2 kohm, see above
-xrvn tune_n VSS VSS rppd w=0.5u l=2.2u  ; as xrvp
+xrxp OUTP tune_p VSS rppd w=0.5u l=2.55u  ; 1.43 kohm, upper leg of the gate divider
+xrxn OUTN tune_n VSS rppd w=0.5u l=2.55u  ; as xrxp
+xrvp tune_p VSS VSS rppd w=0.5u l=6.32u   ; 3.35 kohm, lower leg: 0.70 of the common mode, 1.0 kohm seen by the gate
+xrvn tune_n VSS VSS rppd w=0.5u l=6.32u   ; as xrvp
 
 * TAIL
 xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=0.5u m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 100 uA at Vgs 0.42 V tt
@@ -42,10 +52,10 @@ xtail tail pgate VDD VDD sg13_lv_pmos w=8u l=0.3u m=60 as=2.72p ad=2.72p ps=16.6
 
 * SLEEP
 xoffgate pgate ENI VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; turns the tail off
-xoffbias IBIAS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xofftail tail ENB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xoffp OUTP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoffn OUTN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoffbias IBIAS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 um, holds the mirror gate at VSS
+xofftail tail ENB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 2 um, discharges the tail node and its 10 fF
+xoffp OUTP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 um, holds the tank, and with it the varactor gates, at VSS
+xoffn OUTN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xoffp
 
 * KICK
 * A capacitor precharged to VDD is dumped into OUTP on the rising edge of KICK. The falling edge

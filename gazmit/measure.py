@@ -301,3 +301,54 @@ def idle_current(time, current, disable_at, tolerance=0.05, floor=0.1e-6):
         raise MeasureError(f"idle current still moving: {early * 1e6:.3f} uA over 1 to 2 us, {late * 1e6:.3f} uA "
                            "over the last 1 us")
     return late
+
+
+# FREQUENCY SETTLING
+
+def frequency_settle(time, signal, enable_at, tolerance=0.005, tail=10e-9):
+    """Time after enable_at from which every cycle stays within tolerance of the final frequency.
+
+    The cycle-by-cycle frequency comes from the rising zero crossings of a differential
+    oscillator record; each cycle runs from one rising crossing to the next. The final
+    frequency is the mean over the cycles that lie in the last `tail` seconds (whole cycles
+    over their span). Returns (settling time after enable_at, final frequency). Fails when the
+    record is garbled, when it holds too few cycles, when the last cycle lies outside the
+    tolerance, or when the two halves of the tail differ by more than the tolerance.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape or time.size < 16:
+        raise MeasureError("the record is garbled: time and signal differ in length or are too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("the record is garbled: values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the record is garbled: time does not rise")
+    if not time[0] <= enable_at < time[-1]:
+        raise MeasureError("enable lies outside the record")
+    if tolerance <= 0 or tail <= 0:
+        raise MeasureError("tolerance and tail must be positive")
+    if time[-1] - enable_at < tail:
+        raise MeasureError(f"the record ends less than {tail * 1e9:.1f} ns after enable")
+    edges = crossings(time, signal, 0.0)
+    edges = edges[edges >= enable_at]
+    if edges.size < 2:
+        raise MeasureError(f"too few cycles: {max(edges.size - 1, 0)} after enable")
+    periods = np.diff(edges)
+    ends = edges[1:]
+    in_tail = np.nonzero(edges >= time[-1] - tail)[0]
+    if in_tail.size < 9:
+        raise MeasureError(f"too few cycles: {max(in_tail.size - 1, 0)} in the last {tail * 1e9:.1f} ns")
+    first = in_tail[0]
+    final = (edges.size - 1 - first) / (edges[-1] - edges[first])
+    middle = first + (edges.size - 1 - first) // 2
+    early = (middle - first) / (edges[middle] - edges[first])
+    late = (edges.size - 1 - middle) / (edges[-1] - edges[middle])
+    if abs(late / early - 1) > tolerance:
+        raise MeasureError(f"frequency still moving: {100 * (late / early - 1):+.2f} % over the last "
+                           f"{tail * 1e9:.1f} ns")
+    outside = np.abs(1 / (periods * final) - 1) > tolerance
+    if outside[-1]:
+        raise MeasureError("the last cycle lies outside the tolerance of the final frequency")
+    last_out = np.nonzero(outside)[0]
+    settled = ends[last_out[-1]] if last_out.size else edges[0]
+    return float(settled - enable_at), float(final)

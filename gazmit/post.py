@@ -41,20 +41,35 @@ def tail_vectors(table, count):
 # BENCHES
 
 def tuning(args):
+    """Both ends of the range with the start and the frequency settling, and where 4.00 GHz falls.
+
+    The 45 ns runs at VTUNE 0.2 and 1.0 V give the range, the start and the settling time of
+    the frequency (within 0.5 % of the mean over the last 10 ns); the 24 ns runs at 0.4 and
+    0.8 V give the frequency over their last 5 ns.
+    """
     run = folder(args)
     figures = {}
     frequencies = []
     starts = []
-    for label in ("low", "high"):
+    for label, tag in (("low", "02"), ("high", "10")):
         table = read_wrdata(run / f"tuning_{label}.txt")
         names = tail_vectors(table, 2)
         time = table["time"]
         tank = table[names[0]] - table[names[1]]
+        at = enable_at(table, args)
         frequencies.append(measure.frequency(time, tank, time[-1] - 10e-9, time[-1]))
-        start, amplitude = measure.oscillator_start(time, tank, enable_at(table, args), floor_peak=args.floor_v)
+        start, amplitude = measure.oscillator_start(time, tank, at, floor_peak=args.floor_v)
+        settled, _ = measure.frequency_settle(time, tank, at)
         starts.append(start)
         figures[f"f_vtune_{label}_ghz"] = frequencies[-1] / 1e9
         figures[f"amplitude_{label}_v"] = amplitude
+        figures[f"f_settle_vtune{tag}_ns"] = settled * 1e9
+    for tag in ("04", "08"):
+        table = read_wrdata(run / f"tuning_v{tag}.txt")
+        names = tail_vectors(table, 2)
+        time = table["time"]
+        tank = table[names[0]] - table[names[1]]
+        figures[f"f_vtune{tag}_ghz"] = measure.frequency(time, tank, time[-1] - 5e-9, time[-1]) / 1e9
     figures["f_low_ghz"] = min(frequencies) / 1e9
     figures["f_high_ghz"] = max(frequencies) / 1e9
     figures["start_ns"] = max(starts) * 1e9

@@ -18,11 +18,24 @@ def rising(start, tau, final=1.0):
     return final * np.where(TIME < start, 0.0, 1 - np.exp(-(TIME - start) / tau))
 
 
-def run_tuning(tmp_path, capsys, low, high):
+SHORT = np.arange(0, 24e-9, 2e-12)
+
+
+def write_short_runs(tmp_path, f04=4.1e9, f08=3.9e9):
+    """The 24 ns runs at VTUNE 0.4 and 0.8 V, steady sines."""
+    for tag, frequency in (("04", f04), ("08", f08)):
+        carrier = 0.5 * np.cos(2 * np.pi * frequency * SHORT)
+        write_wrdata(tmp_path / f"tuning_v{tag}.txt", SHORT,
+                     {"v(en)": np.where(SHORT < 2e-9, 0.0, 1.2), "v(outp)": 0.6 + carrier, "v(outn)": 0.6 - carrier})
+
+
+def run_tuning(tmp_path, capsys, low, high, short=True):
     for label, (amplitude, frequency) in (("low", low), ("high", high)):
         positive, negative = tank(amplitude, frequency)
         en = np.where(TIME < 2e-9, 0.0, 1.2)
         write_wrdata(tmp_path / f"tuning_{label}.txt", TIME, {"v(en)": en, "v(outp)": positive, "v(outn)": negative})
+    if short:
+        write_short_runs(tmp_path)
     code = post.main(["tuning", "--dir", str(tmp_path)])
     out = capsys.readouterr()
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out.out.splitlines())}
@@ -36,6 +49,31 @@ def test_tuning_reads_both_frequencies_and_the_start(tmp_path, capsys):
     assert figures["f_high_ghz"] == pytest.approx(4.3, abs=0.002)
     # 1 dB below final is 0.891, reached 2.2 time constants after the start: 3 + 4.4 = 7.4 ns from 2 ns.
     assert 5.4 <= figures["start_ns"] <= 6.6
+    assert figures["f_vtune04_ghz"] == pytest.approx(4.1, abs=0.002)
+    assert figures["f_vtune08_ghz"] == pytest.approx(3.9, abs=0.002)
+    # A steady frequency is within 0.5 % from its first cycle, which ends one period after the
+    # envelope starts (4 and 3 ns, that is 2 and 1 ns after enable).
+    assert 2.0 <= figures["f_settle_vtune02_ns"] <= 2.3
+    assert 1.0 <= figures["f_settle_vtune10_ns"] <= 1.3
+
+
+def test_tuning_without_the_short_runs_fails(tmp_path, capsys):
+    code, figures, err = run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9), 4.3e9), (rising(3e-9, 1e-9), 3.7e9),
+                                    short=False)
+    assert code != 0 and not figures and "tuning_v04" in err
+
+
+def test_tuning_with_a_frequency_still_moving_fails(tmp_path, capsys):
+    # A sweep of 2 % every 10 ns in the VTUNE 0.2 V run: the settling figure cannot be read.
+    positive, negative = tank(rising(3e-9, 1e-9), 4.3e9)
+    en = np.where(TIME < 2e-9, 0.0, 1.2)
+    sweep = 0.5 * rising(3e-9, 1e-9) * np.cos(2 * np.pi * 4.3e9 * (TIME + 0.5 * 0.02 / 10e-9 * TIME ** 2))
+    write_wrdata(tmp_path / "tuning_low.txt", TIME, {"v(en)": en, "v(outp)": 0.6 + sweep, "v(outn)": 0.6 - sweep})
+    positive, negative = tank(rising(3e-9, 1e-9), 3.7e9)
+    write_wrdata(tmp_path / "tuning_high.txt", TIME, {"v(en)": en, "v(outp)": positive, "v(outn)": negative})
+    write_short_runs(tmp_path)
+    code = post.main(["tuning", "--dir", str(tmp_path)])
+    assert code != 0 and "moving" in capsys.readouterr().err
 
 
 def test_tuning_orders_low_and_high_whichever_run_they_come_from(tmp_path, capsys):
@@ -114,6 +152,7 @@ def test_record_without_enable_needs_the_enable_time(tmp_path, capsys):
     positive, negative = tank(rising(3e-9, 1e-9))
     for label in ("low", "high"):
         write_wrdata(tmp_path / f"tuning_{label}.txt", TIME, {"v(outp)": positive, "v(outn)": negative})
+    write_short_runs(tmp_path)
     assert post.main(["tuning", "--dir", str(tmp_path)]) != 0
     assert "enable" in capsys.readouterr().err
     assert post.main(["tuning", "--dir", str(tmp_path), "--enable-ns", "2"]) == 0
