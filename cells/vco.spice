@@ -28,8 +28,8 @@ xrpn cross_n VSS VSS rppd w=0.5u l=8u       ; as xrpp
 * depletion and inversion (gate below the well) and its capacitance rises with VTUNE.
 * Each gate is returned to a divider between its own tank node and VSS (1.43 and 3.35 kohm),
 * so its DC bias is 0.70 of the tank common mode, 0.30 to 0.33 V over the corners. That moves
-* the inversion knee from VTUNE 0.3 V (gates at VSS) to about 0.65 V, and 4.00 GHz falls at
-* VTUNE 0.55 to 0.75 V over the corners.
+* the knee of the tuning curve up by the same 0.3 V, and 4.00 GHz falls at VTUNE 0.56 (ff_hot)
+* to 0.75 V (ss_cold), about 0.47 to 0.78 V over the crossings.
 * The divider draws current only from the tank: in sleep the tank is held at VSS, so the gate
 * bias is off and draws nothing. At enable the tank common-mode step reaches each gate twice,
 * through the coupling capacitor (a share Ccv/(Ccv + Cvar), about 0.7 near 4 GHz) and through

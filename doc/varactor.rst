@@ -31,7 +31,9 @@ way because:
   common mode, because with an NMOS tail that common mode was VDD - Vsg,p (0.48 to 0.85 V).
   With the PMOS tail at the top the common mode is the NMOS pair's Vgs alone, and the tuning
   bench measures 0.44 to 0.47 V over the four corners, VDD 1.08 to 1.32 V included, so the
-  gate bias holds at 0.30 to 0.33 V.
+  gate bias holds at 0.30 to 0.33 V. Over the seven crossings the common mode spans 0.39 to
+  0.48 V and the gate bias 0.26 to 0.33 V; the lowest are ff at 1.08 V with worst-case
+  passives, where the VCO current is lowest.
 
 Where the gate bias meets accumulation
 --------------------------------------
@@ -183,5 +185,6 @@ With the gates returned to VSS (the first design) the knee of the C-V curve sat 
 to 0.45 V, 4.00 GHz fell near VTUNE 0.3 V (tt) and 0.25 V (ff_hot) on a slope of 3.6 GHz/V,
 and f(1.0 V) stayed above 3.6 GHz only by little (DR14, DR22). The gate bias of 0.32 V moves
 the knee up by the same 0.32 V, and the coil went from 2.42 to 2.7 nH, so that 4.00 GHz falls
-at VTUNE 0.55 to 0.75 V over the corners. The tuning bench's figures are in the VCO report and
+at VTUNE 0.56 (ff_hot) to 0.75 V (ss_cold) over the corners, and about 0.47 to 0.78 V over the
+crossings. The tuning bench's figures are in the VCO report and
 doc/failures.rst.
