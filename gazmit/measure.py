@@ -292,34 +292,7 @@ def mean_between(time, values, start, stop):
     return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
-# CARRIER FREQUENCY AND KEY EDGE
-
-def cycle_frequencies(time, signal):
-    """Frequency of every whole cycle between rising zero crossings, at the end time of each cycle."""
-    edges = crossings(time, signal, 0.0)
-    if edges.size < 3:
-        raise MeasureError("the oscillator has fewer than two whole cycles")
-    return edges[1:], 1.0 / np.diff(edges)
-
-
-def frequency_settle(time, signal, enable_at, tolerance=0.005, tail=10e-9):
-    """Time from enable after which every cycle stays within tolerance of the final frequency.
-
-    The final frequency is the mean over the last `tail` seconds. Fails when the last cycle lies
-    outside the band, so a frequency still drifting at the end of the record gives no figure.
-    """
-    ends, frequencies = cycle_frequencies(time, signal)
-    final_window = ends >= ends[-1] - tail
-    if np.count_nonzero(final_window) < 10:
-        raise MeasureError("fewer than 10 cycles in the final window")
-    final = float(np.mean(frequencies[final_window]))
-    outside = np.abs(frequencies / final - 1) > tolerance
-    if outside[-1]:
-        raise MeasureError("the last cycle lies outside the frequency band")
-    last_out = np.nonzero(outside)[0]
-    settled = ends[last_out[-1]] if last_out.size else ends[0] - 1.0 / frequencies[0]
-    return float(settled - enable_at), final
-
+# KEY EDGE
 
 def rise_time(time, signal, after, low=0.1, high=0.9):
     """10 to 90 % time of the first rising edge after the given time, between the record's own rails."""
