@@ -99,12 +99,26 @@ def oscillator_start(time, differential, enable_at, window=1e-9, floor_peak=0.6)
     return settled - enable_at, final
 
 
-def reference_start(time, current, enable_at, floor, window=0.1e-9):
-    """Bias start: last entry into 1 % of the mean of the last 10 ns (DR11)."""
-    ends = np.arange(time[0] + window, time[-1] + 1e-15, window)
-    sampled = np.interp(ends, time, current)
-    settled, final = settle_time(ends, sampled, band_ratio=0.01, drift_ratio=0.01, floor=floor)
-    return settled - enable_at, final
+def reference_start(time, current, enable_at, floor, window=0.1e-9, span=0.0, tail=10e-9):
+    """Bias start: last entry into 1 % of the mean of the last 10 ns (DR11); returns (start, final, bounded).
+
+    With a span, each point is the mean of the record over the span centred on it, for currents
+    that carry the carrier's ripple. A current whose final mean stays under the floor never started
+    inside the run, so the start is the run length after enable, a lower bound, with bounded set.
+    """
+    if time[-1] - time[0] < tail + span:
+        raise MeasureError("record shorter than the settling window")
+    ends = np.arange(time[0] + window + span / 2, time[-1] - span / 2 + window * 1e-6, window)
+    if span > 0:
+        cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))])
+        sampled = (np.interp(ends + span / 2, time, cumulative) - np.interp(ends - span / 2, time, cumulative)) / span
+    else:
+        sampled = np.interp(ends, time, current)
+    final = float(np.mean(sampled[ends >= ends[-1] - tail]))
+    if final < floor:
+        return float(time[-1] - enable_at), final, True
+    settled, final = settle_time(ends, sampled, band_ratio=0.01, drift_ratio=0.01, floor=floor, tail=tail)
+    return settled - enable_at, final, False
 
 
 # CARRIER PHASORS

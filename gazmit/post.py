@@ -62,14 +62,28 @@ def tuning(args):
 
 
 def bias(args):
+    """Start of the first current in the record (the reference) and of every other one.
+
+    Each current is read as its mean over four carrier cycles, because the blocks' mirror gates
+    couple the carrier back into the branches.
+    """
     table = read_wrdata(folder(args) / "bias.txt")
     names = tail_vectors(table, 1)
     time = table["time"]
     at = enable_at(table, args)
-    start, final = measure.reference_start(time, table[names[0]], at, floor=0.75 * args.design_ua * 1e-6)
+    floor = 0.75 * args.design_ua * 1e-6
+    span = 4 / (args.carrier_ghz * 1e9)
+    start, final, bounded = measure.reference_start(time, table[names[0]], at, floor=floor, span=span)
     figures = {"start_ns": start * 1e9, "reference_ua": final * 1e6}
+    if bounded:
+        print(f"bias: the reference ends at {final * 1e6:.3g} uA, under its floor of {floor * 1e6:.3g} uA, so it "
+              f"never started inside the run; start_ns and every tail start are the run length after enable, "
+              f"a lower bound", file=sys.stderr)
     for index, name in enumerate(names[1:], start=1):
-        tail_start, tail_final = measure.reference_start(time, table[name], at, floor=0.0)
+        if bounded:
+            figures[f"tail{index}_start_ns"] = start * 1e9
+            continue
+        tail_start, _, _ = measure.reference_start(time, table[name], at, floor=0.0, span=span)
         figures[f"tail{index}_start_ns"] = tail_start * 1e9
     return figures
 
@@ -139,6 +153,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--enable-ns", type=float, help="enable edge, where the record has no v(en)")
     parser.add_argument("--design-ua", type=float, default=100.0, help="bias: design reference current")
+    parser.add_argument("--carrier-ghz", type=float, default=4.0, help="bias: carrier whose ripple is averaged out")
     parser.add_argument("--floor-v", type=float, default=0.6, help="tuning: least differential peak amplitude")
     parser.add_argument("--window-ns", type=float, nargs=2, default=(25.0, 32.0), help="carrier: data window")
     parser.add_argument("--off-window-ns", type=float, nargs=2, default=(37.0, 44.0),

@@ -67,7 +67,9 @@ def test_small_swing_under_the_floor_fails(tmp_path, capsys):
 
 def run_bias(tmp_path, capsys, reference, tails=(), design_ua=100):
     vectors = {"v(en)": np.where(TIME < 2e-9, 0.0, 1.2), "iref": reference}
-    vectors.update({f"itail{index}": tail for index, tail in enumerate(tails)})
+    if not isinstance(tails, dict):
+        tails = {f"itail{index}": tail for index, tail in enumerate(tails)}
+    vectors.update(tails)
     write_wrdata(tmp_path / "bias.txt", TIME, vectors)
     code = post.main(["bias", "--dir", str(tmp_path), "--design-ua", str(design_ua)])
     out = capsys.readouterr()
@@ -84,14 +86,65 @@ def test_bias_start_of_an_exponential(tmp_path, capsys):
     assert figures["tail1_start_ns"] == pytest.approx(1 + 2 * 4.605, abs=0.2)
 
 
-def test_bias_stuck_at_zero_fails(tmp_path, capsys):
-    code, figures, err = run_bias(tmp_path, capsys, np.zeros_like(TIME))
-    assert code != 0 and "floor" in err
+def test_bias_stuck_at_zero_prints_the_run_length_as_a_lower_bound(tmp_path, capsys):
+    # Enable crosses its mid level at 1.999 ns and the record ends at 44.998 ns.
+    code, figures, err = run_bias(tmp_path, capsys, np.zeros_like(TIME), [np.zeros_like(TIME)])
+    assert code == 0
+    assert figures["start_ns"] == pytest.approx(43.0, abs=0.01)
+    assert figures["tail1_start_ns"] == pytest.approx(43.0, abs=0.01)
+    assert "floor" in err and "lower bound" in err
 
 
-def test_bias_under_the_floor_fails(tmp_path, capsys):
+def test_bias_under_the_floor_prints_the_run_length_as_a_lower_bound(tmp_path, capsys):
     code, figures, err = run_bias(tmp_path, capsys, rising(2.5e-9, 1e-9, 70e-6))
-    assert code != 0 and "floor" in err
+    assert code == 0
+    assert figures["start_ns"] == pytest.approx(43.0, abs=0.01)
+    assert figures["reference_ua"] == pytest.approx(70, rel=0.001)
+    assert "lower bound" in err
+
+
+def test_bias_lower_bound_follows_the_run_length(tmp_path, capsys):
+    short = TIME < 35e-9
+    vectors = {"v(en)": np.where(TIME[short] < 2e-9, 0.0, 1.2), "iref": 1e-9 * np.ones(np.count_nonzero(short))}
+    write_wrdata(tmp_path / "bias.txt", TIME[short], vectors)
+    assert post.main(["bias", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr()
+    assert float(out.out.splitlines()[0].split(" = ")[1]) == pytest.approx(33.0, abs=0.01)
+
+
+def test_bias_just_over_the_floor_is_measured(tmp_path, capsys):
+    code, figures, err = run_bias(tmp_path, capsys, rising(2.5e-9, 1e-9, 80e-6))
+    assert code == 0
+    assert figures["start_ns"] == pytest.approx(5.1, abs=0.15)
+    assert "lower bound" not in err
+
+
+def test_bias_tail_is_read_through_its_ripple(tmp_path, capsys):
+    # 30 % ripple at 4 GHz; the tail enters 1 % of final 4.6 time constants after 3 ns.
+    ripple = 1 + 0.3 * np.sin(2 * np.pi * 4e9 * TIME)
+    for tau, expected in ((1e-9, 1 + 4.605), (2e-9, 1 + 2 * 4.605)):
+        code, figures, _ = run_bias(tmp_path, capsys, rising(2.5e-9, 1e-9, 100e-6), [rising(3e-9, tau, 2e-3) * ripple])
+        assert code == 0
+        assert figures["tail1_start_ns"] == pytest.approx(expected, abs=0.2)
+
+
+def test_bias_ripple_wider_than_the_band_fails_when_not_averaged(tmp_path, capsys):
+    ripple = 1 + 0.3 * np.sin(2 * np.pi * 4e9 * TIME)
+    write_wrdata(tmp_path / "bias.txt", TIME, {"v(en)": np.where(TIME < 2e-9, 0.0, 1.2),
+                                               "iref": rising(2.5e-9, 1e-9, 100e-6) * ripple})
+    assert post.main(["bias", "--dir", str(tmp_path), "--carrier-ghz", "4"]) == 0
+    capsys.readouterr()
+    assert post.main(["bias", "--dir", str(tmp_path), "--carrier-ghz", "2.9"]) != 0
+
+
+def test_bias_garbled_or_missing_record_fails(tmp_path, capsys):
+    rows = "".join(f"{index}e-9 1.2 1e-4\n" for index in range(12))
+    (tmp_path / "bias.txt").write_text("time v(en) iref\n" + rows + "13e-9 1.2 nan?\n")
+    assert post.main(["bias", "--dir", str(tmp_path)]) != 0
+    assert "not a number" in capsys.readouterr().err
+    (tmp_path / "bias.txt").unlink()
+    assert post.main(["bias", "--dir", str(tmp_path)]) != 0
+    assert "no such file" in capsys.readouterr().err
 
 
 def test_bias_still_rising_fails(tmp_path, capsys):
