@@ -4,11 +4,17 @@
 * The current is Vgs(xref)/R. At this density the rise of Vgs at the slow corners tracks the
 * rise of rppd at wcs, and both fall together at ff with bcs, so the constant-gm spread is avoided.
 xref core ref_gate VSS VSS sg13_lv_nmos w=6.6u l=1u m=1 as=2.24p ad=2.24p ps=13.88u pd=13.88u      ; 7.5 uA/um, Vgs 0.45 V tt
-xfollow pgate core ref_gate VSS sg13_lv_nmos w=10u l=0.3u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 40 um keeps core below VDD - Vsd,sat at 1.08 V despite body effect
+xfollow pgate follow_gate ref_gate VSS sg13_lv_nmos w=10u l=0.3u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 40 um keeps core below VDD - Vsd,sat at 1.08 V despite body effect
 xres ref_gate VSS VSS rppd w=1u l=34.5u                                                            ; 9 kohm, 50 uA
 xpdiode pgate pgate VDD VDD sg13_lv_pmos w=5u l=0.3u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u      ; 5 uA/um, gm/ID 9 at L 0.3 tt
 xpcore core pgate VDD VDD sg13_lv_pmos w=5u l=0.3u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; as xpdiode
 xcomp core VSS cap_cmim w=4u l=4u                                                                  ; 24 fF loop compensation
+
+* LOOP PROBE
+* Zero-valued in every bench but the stability bench, which breaks the loop here at the
+* follower's gate and injects through vprobe and iprobe in turn.
+vprobe follow_gate core dc 0 ac 0
+iprobe VSS core dc 0 ac 0
 
 * START-UP
 * start rests at VDD, so the pull-down acts as soon as ENI rises, and stops once ref_gate is up.

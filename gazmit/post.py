@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import measure, prbs
+from . import loop, measure, prbs
 from .waveform import MeasureError, column, read_wrdata
 
 CHIPS = 100
@@ -144,7 +144,17 @@ def sleep(args):
     return {"idle_ua": measure.idle_current(time, table["isup"], falls[-1]) * 1e6}
 
 
-BENCHES = {"tuning": tuning, "bias": bias, "carrier": carrier, "burst": burst, "sleep": sleep}
+def stability(args):
+    names = ["x_re", "x_im", "y_re", "y_im", "i_re", "i_im"]
+    table = read_wrdata(folder(args) / "stability.txt", columns=names)
+    probe_x, probe_y, probe_i = (table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in ("x", "y", "i"))
+    gain = loop.loop_gain(probe_x, probe_y, probe_i)
+    margin, unity, dc = loop.phase_margin(table["time"], gain)  # the reader names the scale time
+    return {"bias_phase_margin_deg": margin, "unity_gain_mhz": unity / 1e6, "dc_loop_gain_db": dc}
+
+
+BENCHES = {"tuning": tuning, "bias": bias, "stability": stability, "carrier": carrier, "burst": burst,
+           "sleep": sleep}
 
 
 def main(argv=None):
