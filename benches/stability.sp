@@ -40,9 +40,9 @@ xesd_vss vdd rfout 0 diodevss_2kv
 rload rfout 0 50
 
 .control
-save v(xbias.core) v(xbias.follow_gate) v(xbias.ref_gate) v(xbias.pgate) i(v.xbias.vprobe)
+save v(xbias.core) v(xbias.follow_gate) v(xbias.ref_gate) v(xbias.pgate) v(xbias.start) i(v.xbias.vprobe)
 op
-print v(xbias.core) v(xbias.follow_gate) v(xbias.ref_gate) v(xbias.pgate) i(v.xbias.vprobe)
+print v(xbias.core) v(xbias.follow_gate) v(xbias.ref_gate) v(xbias.pgate) v(xbias.start) i(v.xbias.vprobe)
 
 * VOLTAGE INJECTION
 alter @v.xbias.vprobe[acmag] = 1

@@ -1,13 +1,17 @@
 .subckt bias ENI ENB IVCO ILO IMIX IDRV VDD VSS
 
 * REFERENCE
-* The current is Vgs(xref)/R. At this density the rise of Vgs at the slow corners tracks the
-* rise of rppd at wcs, and both fall together at ff with bcs, so the constant-gm spread is avoided.
-xref core ref_gate VSS VSS sg13_lv_nmos w=6.6u l=1u m=1 as=2.24p ad=2.24p ps=13.88u pd=13.88u      ; 7.5 uA/um, Vgs 0.45 V tt
+* The follower current is Vgs(xref)/R less what xinject feeds into ref_gate. xinject has its
+* gate on ENB, so its share grows with VDD and at ff and shrinks at ss, against the blocks' own
+* mirrors, whose tails lose about 10 % at 1.08 V and gain 7 % at 1.32 V. xref runs in weak
+* inversion at half the follower current, so Vgs rises at ss_cold more than rppd does, and core
+* stays low enough for xpcore to keep its gain at 1.08 V.
+xref core ref_gate VSS VSS sg13_lv_nmos w=7.9u l=1u m=1 as=2.69p ad=2.69p ps=16.48u pd=16.48u      ; 3 uA/um at 25 uA, Vgs 0.34 V tt
 xfollow pgate follow_gate ref_gate VSS sg13_lv_nmos w=10u l=0.3u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 40 um keeps core below VDD - Vsd,sat at 1.08 V despite body effect
-xres ref_gate VSS VSS rppd w=1u l=34.5u                                                            ; 9 kohm, 50 uA
+xres ref_gate VSS VSS rppd w=1u l=22.6u                                                            ; about 5.9 kohm, 58 uA at tt
+xinject ref_gate ENB VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u           ; about 8 uA at tt, a seventh of the resistor current
 xpdiode pgate pgate VDD VDD sg13_lv_pmos w=5u l=0.3u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u      ; 5 uA/um, gm/ID 9 at L 0.3 tt
-xpcore core pgate VDD VDD sg13_lv_pmos w=5u l=0.3u m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; as xpdiode
+xpcore core pgate VDD VDD sg13_lv_pmos w=5u l=0.3u m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u        ; half of xpdiode, see above
 xcomp core VSS cap_cmim w=4u l=4u                                                                  ; 24 fF loop compensation
 
 * LOOP PROBE
@@ -18,11 +22,11 @@ iprobe VSS core dc 0 ac 0
 
 * START-UP
 * start rests at VDD, so the pull-down acts as soon as ENI rises, and stops once ref_gate is up.
-xstartgate pgate ENI startup_source VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstartup startup_source start VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstartcore ENI start core VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; lifts core toward ENI - Vth
-xsensepull start VSS VDD VDD sg13_lv_pmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; weak pull-up, a few uA
-xsense start ref_gate VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xstartgate pgate ENI startup_source VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, in series with xstartup
+xstartup startup_source start VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; minimum, pulls pgate down until start falls
+xstartcore ENI start core VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; lifts core toward ENI - Vth
+xsensepull start VSS VDD VDD sg13_lv_pmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u              ; weak pull-up, a few uA
+xsense start ref_gate VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; 4 um at L 0.5 against the weak pull-up, so start falls below the working ref_gate
 
 * OUTPUTS
 xoutvco IVCO pgate VDD VDD sg13_lv_pmos w=5u l=0.3u m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 100 uA, twice xpdiode
@@ -31,13 +35,13 @@ xoutmix IMIX pgate VDD VDD sg13_lv_pmos w=5u l=0.3u m=4 as=1.7p ad=1.7p ps=10.68
 xoutdrv IDRV pgate VDD VDD sg13_lv_pmos w=5u l=0.3u m=8 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; 200 uA
 
 * SLEEP
-xoffgate pgate ENI VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xoffcore core ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoffref ref_gate ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoffvco IVCO ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xofflo ILO ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xoffmix IMIX ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xoffdrv IDRV ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoffgate pgate ENI VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 2 um, clears pgate quickly when ENI falls
+xoffcore core ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; minimum, holds a gate node
+xoffref ref_gate ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; minimum, holds a gate node
+xoffvco IVCO ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; minimum, holds the block's mirror input low
+xofflo ILO ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; as xoffvco
+xoffmix IMIX ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; as xoffvco
+xoffdrv IDRV ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; as xoffvco
 
 * WIRES
 cwpgate pgate VSS 20f     ; 100 um of M2 along the output row

@@ -11,7 +11,7 @@ xcinn INN gn cap_cmim w=8.2u l=8.2u
 * GATE BIAS
 * A divider at 0.79 VDD instead of a replica of IBIAS, because 50 uA would take 3 ns to
 * charge the coupling caps. The tail keeps 0.15 V at ss_cold and more at the other corners.
-xmdiv VDD ENB divtop VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdiv VDD ENB divtop VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 40 ohm against the 38 kohm divider
 xrtp divtop gp VSS rppd w=0.5u l=15.1u  ; 8 kohm
 xrbp gp VSS VSS rppd w=0.5u l=57.4u  ; 30 kohm, 6.3 kohm and 0.7 ns at the gate
 xrtn divtop gn VSS rppd w=0.5u l=15.1u
@@ -19,14 +19,14 @@ xrbn gn VSS VSS rppd w=0.5u l=57.4u
 
 * PAIR AND LOADS
 xmp LON gp tail VSS sg13_lv_nmos w=24u l=0.13u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; 42 uA/um at 1 mA, gm/ID 8 at L 0.13 tt
-xmn LOP gn tail VSS sg13_lv_nmos w=24u l=0.13u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xmn LOP gn tail VSS sg13_lv_nmos w=24u l=0.13u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; as xmp
 * The 0.6 V step per side puts the LO common mode 0.3 V below VDD, which the mixer LO pair needs.
 xrlp VDD LOP VSS rppd w=1u l=0.88u  ; 300 ohm, output pole at 4.4 GHz with the mixer LO pair
 xrln VDD LON VSS rppd w=1u l=0.88u
 
 * SLEEP HOLDS
-xmoff IBIAS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmht tail ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoff IBIAS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, holds a gate node
+xmht tail ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, holds the tail in sleep
 
 * WIRING
 cw_ibias IBIAS VSS 3f
