@@ -3,7 +3,7 @@
 * REFERENCE
 * The follower current is Vgs(xref)/R less what xinject feeds into ref_gate. xinject has its
 * gate on ENB, so its share grows with VDD and at ff and shrinks at ss, against the blocks' own
-* mirrors, whose tails lose about 10 % at 1.08 V and gain 7 % at 1.32 V. xref runs in weak
+* mirrors, whose tails lose 8 to 10 % at 1.08 V and gain 6 to 7 % at 1.32 V. xref runs in weak
 * inversion at half the follower current, so Vgs rises at ss_cold more than rppd does, and core
 * stays low enough for xpcore to keep its gain at 1.08 V.
 xref core ref_gate VSS VSS sg13_lv_nmos w=7.9u l=1u m=1 as=2.69p ad=2.69p ps=16.48u pd=16.48u      ; 3 uA/um at 25 uA, Vgs 0.34 V tt

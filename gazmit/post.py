@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import loop, measure, prbs
+from . import measure, prbs
 from .waveform import MeasureError, column, read_wrdata
 
 CHIPS = 100
@@ -64,15 +64,15 @@ def tuning(args):
 def bias(args):
     """Start of the first current in the record (the reference) and of every other one.
 
-    Each current is read as its mean over four carrier cycles, because the blocks' mirror gates
-    couple the carrier back into the branches.
+    Each current is read as its mean over 1 ns, four cycles of the carrier, because the blocks'
+    mirror gates couple the carrier back into the branches.
     """
     table = read_wrdata(folder(args) / "bias.txt")
     names = tail_vectors(table, 1)
     time = table["time"]
     at = enable_at(table, args)
     floor = 0.75 * args.design_ua * 1e-6
-    span = 4 / (args.carrier_ghz * 1e9)
+    span = 1e-9
     start, final, bounded = measure.reference_start(time, table[names[0]], at, floor=floor, span=span)
     figures = {"start_ns": start * 1e9, "reference_ua": final * 1e6}
     if bounded:
@@ -145,6 +145,8 @@ def sleep(args):
 
 
 def stability(args):
+    from . import loop
+
     names = ["x_re", "x_im", "y_re", "y_im", "i_re", "i_im"]
     table = read_wrdata(folder(args) / "stability.txt", columns=names)
     probe_x, probe_y, probe_i = (table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in ("x", "y", "i"))
@@ -163,7 +165,6 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--enable-ns", type=float, help="enable edge, where the record has no v(en)")
     parser.add_argument("--design-ua", type=float, default=100.0, help="bias: design reference current")
-    parser.add_argument("--carrier-ghz", type=float, default=4.0, help="bias: carrier whose ripple is averaged out")
     parser.add_argument("--floor-v", type=float, default=0.6, help="tuning: least differential peak amplitude")
     parser.add_argument("--window-ns", type=float, nargs=2, default=(25.0, 32.0), help="carrier: data window")
     parser.add_argument("--off-window-ns", type=float, nargs=2, default=(37.0, 44.0),

@@ -128,13 +128,13 @@ def test_bias_tail_is_read_through_its_ripple(tmp_path, capsys):
         assert figures["tail1_start_ns"] == pytest.approx(expected, abs=0.2)
 
 
-def test_bias_ripple_wider_than_the_band_fails_when_not_averaged(tmp_path, capsys):
+def test_bias_ripple_wider_than_the_band_needs_the_average():
     ripple = 1 + 0.3 * np.sin(2 * np.pi * 4e9 * TIME)
-    write_wrdata(tmp_path / "bias.txt", TIME, {"v(en)": np.where(TIME < 2e-9, 0.0, 1.2),
-                                               "iref": rising(2.5e-9, 1e-9, 100e-6) * ripple})
-    assert post.main(["bias", "--dir", str(tmp_path), "--carrier-ghz", "4"]) == 0
-    capsys.readouterr()
-    assert post.main(["bias", "--dir", str(tmp_path), "--carrier-ghz", "2.9"]) != 0
+    current = rising(2.5e-9, 1e-9, 100e-6) * ripple
+    start, final, bounded = measure.reference_start(TIME, current, 2e-9, floor=75e-6, span=1e-9)
+    assert start == pytest.approx(5.1e-9, abs=0.15e-9) and final == pytest.approx(100e-6, rel=0.01) and not bounded
+    with pytest.raises(MeasureError):
+        measure.reference_start(TIME, current, 2e-9, floor=75e-6)
 
 
 def test_bias_garbled_or_missing_record_fails(tmp_path, capsys):
