@@ -82,14 +82,28 @@ def tuning(args):
 
 
 def bias(args):
+    """Start of the first current in the record (the reference) and of every other one.
+
+    Each current is read as its mean over 1 ns, four cycles of the carrier, because the blocks'
+    mirror gates couple the carrier back into the branches.
+    """
     table = read_wrdata(folder(args) / "bias.txt")
     names = tail_vectors(table, 1)
     time = table["time"]
     at = enable_at(table, args)
-    start, final = measure.reference_start(time, table[names[0]], at, floor=0.75 * args.design_ua * 1e-6)
+    floor = 0.75 * args.design_ua * 1e-6
+    span = 1e-9
+    start, final, bounded = measure.reference_start(time, table[names[0]], at, floor=floor, span=span)
     figures = {"start_ns": start * 1e9, "reference_ua": final * 1e6}
+    if bounded:
+        print(f"bias: the reference ends at {final * 1e6:.3g} uA, under its floor of {floor * 1e6:.3g} uA, so it "
+              f"never started inside the run; start_ns and every tail start are the run length after enable, "
+              f"a lower bound", file=sys.stderr)
     for index, name in enumerate(names[1:], start=1):
-        tail_start, tail_final = measure.reference_start(time, table[name], at, floor=0.0)
+        if bounded:
+            figures[f"tail{index}_start_ns"] = start * 1e9
+            continue
+        tail_start, _, _ = measure.reference_start(time, table[name], at, floor=0.0, span=span)
         figures[f"tail{index}_start_ns"] = tail_start * 1e9
     return figures
 
@@ -204,8 +218,19 @@ def core(args):
     return {"on_off_db": 20 * log10(abs(on) / abs(off)), "on_mv": on_v * 1e3}
 
 
-BENCHES = {"tuning": tuning, "bias": bias, "carrier": carrier, "burst": burst, "logic": logic, "sleep": sleep,
-           "core": core}
+def stability(args):
+    from . import loop
+
+    names = ["x_re", "x_im", "y_re", "y_im", "i_re", "i_im"]
+    table = read_wrdata(folder(args) / "stability.txt", columns=names)
+    probe_x, probe_y, probe_i = (table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in ("x", "y", "i"))
+    gain = loop.loop_gain(probe_x, probe_y, probe_i)
+    margin, unity, dc = loop.phase_margin(table["time"], gain)  # the reader names the scale time
+    return {"bias_phase_margin_deg": margin, "unity_gain_mhz": unity / 1e6, "dc_loop_gain_db": dc}
+
+
+BENCHES = {"tuning": tuning, "bias": bias, "stability": stability, "carrier": carrier, "burst": burst,
+           "logic": logic, "sleep": sleep, "core": core}
 
 
 def main(argv=None):
