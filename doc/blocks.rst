@@ -21,6 +21,18 @@ core       LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV RFOUT      mixer, key_swi
            VDD VSS
 ========== ====================================================== =====================================
 
+The core holds three subcircuits, wired inside it through mixp/mixn (mixer outputs) and sop/son
+(the key switch's switch nodes, which the driver's coupling caps take):
+
+========== ====================================================== =====================================
+Subcircuit Ports (in order)                                       Notes
+========== ====================================================== =====================================
+mixer      LOP LON D DB ENI ENB IMIX OUTP OUTN VDD VSS            180 ohm rppd loads
+key_switch INP INN KEYON KEYOFF sop son VSS                       series, shunt, series NMOS at VSS
+driver     INP INN ENI ENB IDRV RFOUT VDD VSS                     INP drives the current-reuse pair,
+                                                                  INN its gate-load dummies
+========== ====================================================== =====================================
+
 Top-level nets
 --------------
 

@@ -3,9 +3,11 @@ Plan review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the specification
 and the plan and worked concrete cases through it by hand. A second reading of the plan added
-two cases (R1 and R2 below). Every case was fixed in the plan or in the circuit, and no limit of
-the specification was eased. This table records each case, what we did about it, and the run or
-test that covers it today. "Later" names the work that still has to add its test.
+two cases (R1 and R2 below). The first whole circuit was then reviewed from its netlists, its
+benches and a full sign-off run (DR14 to DR19), and the revised plan once more (DR20 to DR25).
+No limit of the specification was eased. This table records each case, what we did about it,
+and the run or test that covers it today. "Later" names the work that still has to add its
+test, and "open" a case that is not closed.
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +49,10 @@ test that covers it today. "Later" names the work that still has to add its test
    * - DR5
      - A constant-gm reference runs the tails at 0.56 to 1.7 times typical over the corners.
      - high
-     - A VGS/R reference whose threshold and rppd move together over the corners. The bias
-       bench gives mixer tails of -10 to +1 % and driver references of -13 to +9 % of tt over
-       the corners (the VCO tail is -16 % at ss_cold, from its own headroom).
+     - A VGS/R reference whose threshold and rppd move together over the corners, with a weak
+       PMOS injection that raises it at low supply (DR16). With the real blocks as loads the
+       bias bench gives the VCO -15.0 to -5.2 %, the LO buffer -14.2 to -6.3 % and the core
+       -17.2 to -3.0 % of tt over the corners.
      - bias bench prints each tail current at every corner; row band_power
    * - DR6
      - The mixer-to-driver path loses 4 to 12 dB, and a DC-coupled driver tail has no
@@ -70,7 +73,7 @@ test that covers it today. "Later" names the work that still has to add its test
        suppression reading.
      - high
      - Two runs with the same stimulus, data high and low, phasors relative to the VCO in a
-       window (25 to 32 ns) after the worst wake-up plus 5 ns, and a 0.05 dB check of the VCO
+       window (22 to 28 ns, see DR23) after the worst wake-up plus 5 ns, and a 0.05 dB check of the VCO
        envelope. To halve the run time, the key-off phasor for on/off is taken from the tail of
        the data-high run, 5 ns after the key falls, instead of a third run.
      - ``tests/test_carrier.py`` (-30 dB leak, 1 dB ramp, 50 MHz offset, VCO drift);
@@ -99,7 +102,8 @@ test that covers it today. "Later" names the work that still has to add its test
      - high
      - 45 ns runs, last entry into the band, a floor, and a drift limit over the last 10 ns.
      - ``tests/test_startup.py`` (decaying ring, flat tank, still rising, under the floor);
-       later: the planted faults on the bias start-up and the VCO tail
+       the planted fault that leaves out the bias start-up devices (the reference stays off and
+       bias_start reads the run length as a lower bound); later: the VCO tail fault
    * - DR12
      - The kit's bondpad subcircuit is empty, so the output pole misses the pad.
      - low
@@ -110,7 +114,8 @@ test that covers it today. "Later" names the work that still has to add its test
      - medium
      - Frequencies are read at a 2 ps step, and every deck states its step. Both tuning rows
        keep more than 100 MHz of margin at every corner.
-     - tuning bench at 2 ps; the comparison run at 10 ps has not been made
+     - tuning bench at 2 ps. At tt a 10 ps step read 0.36 to 0.54 % low against 2 ps over
+       VTUNE 0.2 to 1.0 V (4.552 against 4.573 GHz at 0.2 V, 3.470 against 3.489 GHz at 1.0 V)
    * - R1
      - With KEY high the output carries an unspread tone at full amplitude until the divider
        is released, and the wake-up row can pass before the spread output starts.
@@ -127,3 +132,96 @@ test that covers it today. "Later" names the work that still has to add its test
      - The PMOS gates are AC coupled and returned to VSS, so the stack is
        Vsd,tail + Vsd,p + Vgs,n and the devices stay short (L 0.2 um).
      - row vco_start at every corner; tuning bench prints the tail's Vsd
+   * - DR14
+     - Every burst and carrier figure was taken at 3.69 to 3.78 GHz (VTUNE 0.6 V), off the
+       4.00 GHz carrier.
+     - high
+     - The burst bench trims VTUNE to 4.00 GHz within 0.25 % by secant steps on 32 ns trial
+       runs, and its post script fails a burst whose carrier over the chips is outside 0.5 %.
+       The carrier bench starts from one typed guess (0.65 V) and steps only outside 1 %. Both
+       print vtune_v and the carrier. The re-shaped tuning curve (DR22) puts 4.00 GHz at about
+       0.56 to 0.75 V over the corners.
+     - ``tests/test_burst.py`` and ``tests/test_carrier.py`` (an off-carrier burst or carrier
+       record fails); burst and carrier benches at every corner; crossings
+   * - DR15
+     - Band power was short at ss_hot (-11.1 dBm) and at two crossings.
+     - high
+     - Carrier at 4.00 GHz, a current-reuse driver (DR20, DR21) and a reference that holds the
+       tails closer over the corners (DR16). On the schematic core ss_hot rose to -10.2 dBm.
+     - row band_power at every corner on the extracted core; open at ss_hot, listed in
+       signoff/pending
+   * - DR16
+     - The bias bench measured copies of the mirrors that differ from the blocks, and the
+       whole circuit drew -21 % and +17 % of tt over the corners.
+     - high
+     - The bias bench loads the reference with the built vco, lo_buffer, divider and core and
+       prints every block's reference and supply current. A weak PMOS injection into the
+       reference's resistor raises the reference at low supply, against the blocks' mirrors.
+       The core and the VCO still lose 17 % and 15 % at ss_hot, from the headroom of the mixer
+       tail, the driver's replica mirror and the VCO tail.
+     - bias bench at every corner; open for the core and the VCO at ss_hot
+   * - DR17
+     - The reference is a feedback loop with no stability shown.
+     - medium
+     - Locked row bias_stability. The stability bench measures the loop gain by double
+       injection at the follower's gate. The first cell never reached 0 dB of loop gain at
+       ss_cold (its mirror was in triode), and the re-biased cell gives 86 to 118 degrees.
+     - ``tests/test_loop.py``; row bias_stability at every corner
+   * - DR18
+     - The varactor note called an inversion-mode device accumulation-mode.
+     - medium
+     - The varactor note and the VCO say that the lv PMOS works in depletion and inversion.
+       The varactor bench adds the same device biased into accumulation and keeps the
+       thick-oxide varactor, so the departure from the specification is shown by numbers.
+     - varactor bench at every corner, tables in the varactor note
+   * - DR19
+     - The KEYON driver was sized for a third of its load.
+     - low
+     - KEYON and KEYOFF drivers sized for 160 fF and 45 fF. The burst bench prints the KEYON
+       10 to 90 % edge, 127 ps at tt.
+     - burst bench (keyon_edge_ps) at every corner
+   * - DR20
+     - A complementary driver with its gates on opposite phases cancels the signal.
+     - high
+     - The NMOS and PMOS of the current-reuse pair both take the same phase through caps of
+       their own, and the other phase drives a matched NMOS and PMOS gate-load dummy.
+     - rows band_power and on_off at every corner on the extracted core
+   * - DR21
+     - Summing both phases at the same current gives no more signal.
+     - high
+     - Gain from current reuse, not from summing phases. In scratch runs of the core alone the
+       reuse gave only 0.6 dB at tt and 0.8 dB at ss_hot, because the PMOS gates load a
+       mixer-to-gate network that is already set by capacitance.
+     - row power_on at tt and row band_power at every corner
+   * - DR22
+     - With the varactor gates at VSS, 4.00 GHz cannot sit at mid-range.
+     - high
+     - The varactor gates return to a divider from their own tank node, at 0.70 of the tank
+       common mode (0.30 to 0.33 V), which moves the knee by about 0.3 V. The coil is 2.7 nH.
+       f(0.4 V) is above and f(0.8 V) below 4.00 GHz at every corner and crossing, f(0.2 V) is
+       4.47 GHz or more and f(1.0 V) 3.60 GHz or less. The divider matches the share of the
+       enable step that reaches the gates through the coupling caps, so the carrier is within
+       0.5 % by 7.3 ns after EN at tt.
+     - tuning bench (f_vtune04_ghz, f_vtune08_ghz, f_settle) and varactor bench at every corner;
+       burst bench prints f_settle_ns; crossings
+   * - DR23
+     - A VTUNE search in every carrier sample breaks the CPU budget.
+     - medium
+     - One typed guess and a secant step only outside 1 %. The carrier windows moved to 22 to
+       28 ns (key off at 28 ns) after the faster wake-up, which shortens each sample by 12 %.
+       .ci/run prints its wall and CPU time.
+     - CPU time printed by .ci/run
+   * - DR24
+     - A loop inside the extracted core, or a break made in a copy, cannot be shown stable.
+     - medium
+     - The driver sets its output DC without a loop: xrl carries the difference of two mirrored
+       currents. The bias loop is broken at the follower's gate by zero-valued probes in the
+       cell itself.
+     - stability bench at every corner
+   * - DR25
+     - A slow supply ramp with EN high leaves the LFSR off its seed, and nothing escapes the
+       all-zero state.
+     - medium
+     - Not built yet: a lock-up escape in the LFSR and a datasheet condition on EN during the
+       supply ramp.
+     - later: a bench that starts the register from all zeros; listed in signoff/pending

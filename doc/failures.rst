@@ -40,6 +40,44 @@ svaricap transient at 85 C
    The thick-oxide varactor stopped with "timestep too small" in its well diode at 85 C. The
    varactor testbench computes the large-signal capacitance from .ac runs instead.
 
+Varactor gates at VSS
+   With the varactor gates returned to VSS the steep part of the tuning curve sat at the PMOS
+   inversion knee near VTUNE 0.3 to 0.45 V, so 4.00 GHz fell near 0.3 V (tt) and 0.25 V
+   (ff_hot) and every burst and carrier figure had been taken at 3.69 to 3.78 GHz with VTUNE at
+   0.6 V. The gates now return to a divider from their own tank node (1.43 and 3.35 kohm), at
+   0.70 of the tank common mode, and the coil went from 2.42 to 2.7 nH. 4.00 GHz now sits at
+   about 0.56 to 0.75 V over the corners (tuning bench, every corner).
+
+Gate divider against the coupling share
+   With the divider at 0.74 of the common mode the carrier settled within 0.5 % only 15.6 ns
+   after EN at VTUNE 0.8 V, and with 0.60 it took 11.4 ns at 0.4 V. The enable step reaches the
+   gates through the coupling caps too, at a share that moves with VTUNE, and the difference
+   decays with 1 kohm times the gate capacitance. At 0.70 the two agree near 4.00 GHz, which
+   gives 7.5 to 11.6 ns at the corners (scratch tuning runs at the 4.00 GHz point).
+
+Lower gate return resistance
+   600 ohm in place of 1 kohm on the gates cost 6 % of amplitude at VTUNE 1.0 V (0.694 against
+   0.737 V at tt) and settled no faster. We kept 1 kohm.
+
+Staggered varactor sections
+   Two half-banks at 0.62 and 0.77 of the common mode settled in 11.2 to 11.8 ns against 11.2
+   to 11.7 ns for a single bias at 0.70, so one bias stayed.
+
+VTUNE kicked at enable (open)
+   The gate step couples through the varactors into the 1 kohm VTUNE source, which reads
+   1.06 V for a 0.8 V setting at tt and decays with about 4 ns. It is about half of the
+   remaining frequency error away from the 4.00 GHz point. A VTUNE capacitor on chip only made
+   the recovery slower.
+
+VCO amplitude at ff, 1.08 V, 85 C with worst-case passives (open)
+   At VTUNE 1.0 V the differential peak is 0.537 V against the 0.6 V floor of the tuning bench
+   (0.547 V before the re-shape), because the VCO draws 1.85 mA there, 20 % under tt. The
+   reference at worst-case rppd is the cause. Listed in signoff/pending.
+
+Varactor bench without the supply
+   signoff refused the varactor bench, whose deck never used {vdd}. The accumulation-biased
+   candidate now returns its gate to {vdd}.
+
 Bias reference
 --------------
 
@@ -55,6 +93,35 @@ Slow start-up
 
 Start-up that latched
    2 um start-up devices held the reference at 414 uA at ss_cold. We went back to 1 um.
+
+Loop gain under 0 dB at ss_cold
+   The stability bench found that the first cell's loop gain never reached 0 dB at ss_cold
+   (-25.5 to -5.3 dB), because core sat at 0.954 V against 1.066 V of supply and put the PMOS
+   mirror in triode. The mirror into the reference is now half the width of the diode, so the
+   reference NMOS runs at 3 uA/um and core sits at 0.864 V. The margin is 86 to 118 degrees.
+
+Block currents over the corners
+   With the real blocks as loads the first cell gave -21 % at ss and +16 % at ff_hot, because
+   the reference fell 8 % at ss and the blocks' mirrors follow VDD. A weak PMOS (0.3/1 um)
+   switched by ENB now injects about 8 uA into the reference resistor. Its current rises with
+   VDD and at ff, so the reference rises at low supply. A 0.6 um injector made the reference
+   fall 37 % at ff_hot, and a 96/1 um follower slowed the start to 27.2 ns at ss_cold.
+
+Reference at ff, 1.32 V, 85 C with worst-case passives (open)
+   At this crossing the reference falls to 48.6 uA, with the VCO at -36 % and the core at
+   -33 % of tt, and bias_start reads 42.9 ns as a lower bound. The injection and the reference
+   NMOS in weak inversion give the loop too much gain there. Without the injection it still
+   falls to 73.8 uA. Listed in signoff/pending.
+
+Vds-matched LO mirror
+   A replica that matched the LO tail's Vds gave 2.69 mA at tt and 3.07 mA at ss_cold, because
+   the tail sits higher under LO drive than the replica assumed. We went back to the plain
+   mirror.
+
+Start time of a rippling reference
+   The blocks' mirror gates put up to 16 % of carrier ripple on the reference branches at tt,
+   so a start time read at 0.1 ns steps said 36.8 ns. Each current is now read as its mean
+   over 1 ns.
 
 Sizing tables
 -------------
@@ -104,6 +171,23 @@ Switch common mode from a divider
    With the switch nodes held at 0.18 V by an rppd divider they settled with a 7 ns time
    constant after the key turned on. The switch nodes now return to VSS, and KEYOFF clamps
    hold them there while the key is off and until the release.
+
+Current reuse in a capacitance-limited network
+   The current-reuse driver gave only 0.6 dB more carrier at tt and 0.8 dB at ss_hot than the
+   single-sided driver (scratch runs of the core alone, ideal references). The mixer output
+   already loses 5 dB across the key switch into the driver gates, and the PMOS gates add about
+   0.25 pF a phase to that node. Wider series switches, larger coupling caps and a larger
+   mixer load each moved the carrier by 0.2 dB or less.
+
+Driver replica mirror at 1.08 V
+   With ideal references the driver lost 14 % of its current at ss_hot, because the PMOS mirror
+   into the NMOS replica had only 0.38 V of Vsd. Doubling it to 60 um gave back 0.2 mA. The
+   rest comes from that mirror's Vsd against its diode and from the replica's drain at 0.71 V
+   against 0.54 V at dp, and is open.
+
+Mixer tail in triode at ss_hot (open)
+   The mixer tail keeps 0.15 V of Vds at ss_hot (0.26 V at tt), so it gives 17 % less current
+   than at tt whatever the reference. A tail twice as wide gave 0.1 mA more.
 
 Enable, divider and LFSR
 ------------------------
@@ -163,6 +247,51 @@ Chip window against the clock-to-data delay
    of a chip-clock period that starts at the clock edge. The burst measurement delays each chip
    window by the clock-to-data latency read from the chip clock and data records.
 
+Core layout
+-----------
+
+Each entry was found by the core's DRC or LVS in signoff, or by its core bench.
+
+PMOS stripes on two nets
+   LVS reported VDD on nine NMOS sources. The pmos PCell draws each Metal1 stripe twice, so one
+   stripe took two nets. Duplicate shapes are dropped when the PCells are read.
+
+Implant and resistor spacing
+   pSD.b notches between neighbouring PMOS, and EXTB.b, EXTB.c and Sal.b between rppd 0.6 um
+   apart. Each PMOS row has one pSD, and resistor rows keep 1.0 um between bodies.
+
+Via arrays
+   Overlapping via regions gave merged cuts (V1.a), and arrays larger than 3 by 3 broke V3.b1
+   and V4.b1. A cut is placed only where none stands, with 0.29 um inside large arrays.
+
+Ground through the substrate
+   The key switch's VSS reached the rest of the net only through the substrate, which signoff
+   refuses although netgen matched. Metal4 rails join VSS, VDD, ENI and ENB along the bottom.
+
+Opens and shorts in the straps
+   Straps that ended outside their trunk left sop, son and dp open, and the son route crossed
+   the sop stack. Trunks were extended and son moved to another height.
+
+Well and latch-up rules in the driver
+   The NWell came too close to the NMOS row (NW.d), and a 34 um PMOS row had one ntap (LU.a). The
+   rows are 2 um apart with an ntap every 12 um.
+
+On/off ratio of the first drawn core
+   The first extraction gave 36.5 dB at tt against 89.4 dB on the schematic without wire
+   loads, because the sin straps ran beside sop and son (3.2 fF). Strap order and grounded
+   shields gave 54.1 dB. Driver caps 8 um from the key switch input caps took it back to 44 dB,
+   so they stay 25 um away.
+
+Suppression of the first drawn mixer
+   The LON trunk ran beside D (5.3 fF) and the neighbours of srcp and srcn differed, so nominal
+   suppression was 43.2 dB extracted against 58.5 dB on the schematic. The mixer channel is
+   now mirrored about the tail with grounded trunks, which gives 57.3 dB.
+
+Wiring loss of the drawn core
+   The extracted core gives 142 mV of carrier at tt against 190 mV on the schematic without
+   wire loads. The driver gate nets carry 45 to 53 fF (10 fF estimated), dp 88 fF (40 fF),
+   sop and son 40 to 49 fF (15 fF) and the mixer outputs 46 to 51 fF (15 fF).
+
 Measurements
 ------------
 
@@ -171,3 +300,17 @@ Sleep drift check at nanoamperes
    against 0.002 uA over the last 1 us failed the 5 % drift check, although both are solver
    residue. The check now allows 5 % or 0.1 uA, whichever is larger, which still rejects the
    microampere recharge that it exists to catch.
+
+VTUNE trial past its end
+   The first trim read 40 cycles from 22 ns in a 32 ns trial, which at 3.7 GHz ran past the end
+   of the record and voided the burst. The trial now reads 32 cycles from 20 ns.
+
+Trim against a drifting carrier
+   With the old varactor return the trial read 4.000 GHz over 20 to 28 ns, but the carrier over
+   the chips was 3.974 GHz, because the varactor gates still settled until about 45 ns
+   (burst, tt). The burst now fails when its carrier over the chips is outside 0.5 %, and the
+   re-shaped VCO is within 0.5 % by 7.3 ns at tt.
+
+Logic bench currents
+   The logic bench printed its divider and LFSR currents in amperes under names in mA. It now
+   scales them, and its post script reads the first 100 chips of D and DB.
