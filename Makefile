@@ -5,7 +5,7 @@ BENCHES := varactor tuning bias stability carrier burst sleep logic
 CROSSINGS := ff_low_hot_bcs ff_low_hot_wcs ff_low_cold_bcs ff_low_cold_wcs ss_hot_bcs ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := tuning bias stability logic carrier burst
 
-.PHONY: all tables layout layout-png test unit check burst lock clean crossings $(BENCHES)
+.PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings $(BENCHES)
 
 all: tables test
 
@@ -18,6 +18,12 @@ build/tables/nmos_L0.5_tt.csv: tools/tables.py
 # CORE LAYOUT
 layout:
 	$(PYTHON) tools/layout_core.py
+
+# Magic extracts every finger as a transistor of its own. The simulated netlist merges them
+# back into the schematic's devices, with every extracted capacitor kept.
+extracted: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 layout-png: layout
 	$(PYTHON) tools/plot_layout.py build/gds/core.gds doc/core_layout.png
@@ -53,7 +59,7 @@ check:
 	done; \
 	exit $$status
 
-test: layout unit check
+test: extracted unit check
 
 clean:
 	rm -rf build

@@ -55,6 +55,9 @@ xesd_vdd vdd rfout 0 diodevdd_2kv
 xesd_vss vdd rfout 0 diodevss_2kv
 rload rfout 0 50
 
+
+* KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
+.option klu
 .control
 save v(en) i(vsup) i(viref_vco) i(viref_lo) i(viref_mix) i(viref_drv) i(visup_vco) i(visup_lo) i(visup_div) i(visup_core)
 tran 5p 45n

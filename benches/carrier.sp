@@ -1,4 +1,4 @@
-Gazmit carrier: VTUNE checked at 4.00 GHz, then VCO, LO buffer and core with the data held high (39 ns, key off from 28 ns) and low (28 ns), 10 ps print step
+Gazmit carrier: VTUNE checked at 4.00 GHz, then VCO, LO buffer and core from their operating point with the data held low (12 ns) and high (21 ns, key off from 12 ns), 10 ps print step
 .param dhigh=1
 
 * SUPPLY
@@ -7,10 +7,12 @@ rsup vsup vdd 1
 
 * CONTROL INPUTS
 * Kit inverters on a supply of their own give EN, KEY and the held data their real edges.
+* EN is high from the start: the bench measures the settled core, so every run starts from
+* the enabled operating point instead of spending 20 ns of each of 120 samples on wake-up.
 vctl vctl 0 {vdd}
-ven_in en_in 0 pulse({vdd} 0 2n 100p 100p 1 2)
+ven_in en_in 0 0
 xinv_en en en_in vctl 0 sg13g2_inv_1
-vkey_in key_in 0 pulse(0 {vdd} 28n 100p 100p 1 2)  ; key off at 28 ns for the on/off window
+vkey_in key_in 0 pulse(0 {vdd} 12n 100p 100p 1 2)  ; key off at 12 ns for the on/off window
 xinv_key key key_in vctl 0 sg13g2_inv_1
 vd_in d_in 0 {vdd*(1-dhigh)}
 xinv_d d d_in vctl 0 sg13g2_inv_1
@@ -18,6 +20,11 @@ vdb_in db_in 0 {vdd*dhigh}
 xinv_db db db_in vctl 0 sg13g2_inv_1
 vtune_in vtune_in 0 0.6
 rtune vtune_in vtune 1k
+
+* VCO START
+* The enabled operating point holds the tank at its balance, where the kick no longer acts.
+* The tank leaves it from 0.8 V of differential charge, near its working swing.
+.ic v(tankp)=0.85 v(tankn)=0.05
 
 * CELLS
 * The VCO's OUTP and OUTN are ports, so no node xvco.outp exists, and the records carry tankp and tankn.
@@ -45,33 +52,35 @@ xesd_vss vdd rfout 0 diodevss_2kv
 rload rfout 0 50
 
 * A looser reltol halves the 124 runs of this bench. On the worst tt sample it moved the
-* suppression by 0.2 dB (39.34 against 39.17 dB at 1e-4).
-.option reltol=1e-3
+* suppression by 0.2 dB (39.34 against 39.17 dB at 1e-4). KLU takes each step of the
+* extracted core in about half the time of the default solver.
+.option reltol=1e-3 klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* VTUNE CHECK
-* One typed first guess. The frequency is read in the phasor window of the data-high run, and
-* only outside 1 % is a secant step taken (a typed slope of -2 GHz/V for the first), so most
-* samples cost no extra run. Suppression is a ratio of two phasors at one frequency.
+* VTUNE CHECK ON THE DATA-LOW RUN
+* One typed first guess, 0.645 V, between the tt and ss_hot trims. The frequency is read in
+* the phasor window, 8 to 12 ns, and only outside 1 % is a secant step taken (a typed slope
+* of -2 GHz/V for the first), so most samples cost no extra run and a step costs only the
+* short data-low run. Suppression is a ratio of two phasors at one frequency.
+alterparam dhigh=0
+reset
 let target = 4e9
-let tune = 0.65
+let tune = 0.645
 let tune_last = 0
 let freq_last = 0
 let runs = 0
 let trimmed = 0
 while runs < 3
   alter vtune_in dc = $&tune
-  save v(rfout) v(tankp) v(tankn) v(xcore.sop) v(xcore.mixp)
-
-* DATA HIGH, KEY OFF AFTER 32 NS
-  tran 10p 39n
+  save v(rfout) v(tankp) v(tankn)
+  tran 10p 12n
   let tank = v(tankp) - v(tankn)
-  meas tran cycle_first when tank=0 rise=1 td=22n
-  meas tran cycle_last when tank=0 rise=21 td=22n
-  let freq = 20/(cycle_last - cycle_first)
+  meas tran cycle_first when tank=0 rise=1 td=8n
+  meas tran cycle_last when tank=0 rise=15 td=8n
+  let freq = 14/(cycle_last - cycle_first)
   let runs = runs + 1
   if abs(freq/target - 1) < 0.01
     let trimmed = 1
@@ -95,12 +104,22 @@ echo vtune_v = $&tune
 echo trim_runs = $&runs
 let value = freq/1e9
 echo trim_carrier_ghz = $&value
+wrdata carrier_low.txt v(rfout) v(tankp) v(tankn)
+
+* DATA HIGH, KEY OFF AFTER 12 NS
+* The same stimulus up to 12 ns, so both data runs share the phasor window. reset re-reads
+* the deck, so VTUNE is set again.
+alterparam dhigh=1
+reset
+alter vtune_in dc = $&tune
+save v(rfout) v(tankp) v(tankn) v(xcore.sop) v(xcore.mixp)
+tran 10p 21n
 wrdata carrier_high.txt v(rfout) v(tankp) v(tankn)
 
 * Carrier at the driver input and across the key switch, projected on the tank voltage and
 * its derivative so that no frequency has to be assumed.
 linearize v(xcore.sop) v(xcore.mixp) v(tankp) v(tankn)
-let on = (time ge 22n) and (time le 28n)
+let on = (time ge 8n) and (time le 12n)
 let ref = v(tankp) - v(tankn)
 let quad = deriv(ref)
 let a_ref = sqrt(2*mean(on*ref*ref)/mean(on))
@@ -110,15 +129,5 @@ let mixer = sqrt((mean(on*v(xcore.mixp)*ref)/mean(on*ref*ref)*a_ref)^2 + (mean(o
 let v_driver_input_db = db(switch_out)
 let key_switch_db = db(switch_out/mixer)
 print v_driver_input_db key_switch_db
-
-* DATA LOW, KEY ON
-* The same stimulus up to 28 ns, so both data runs share the phasor window. reset re-reads the
-* deck, so VTUNE is set again.
-alterparam dhigh=0
-reset
-alter vtune_in dc = $&tune
-save v(rfout) v(tankp) v(tankn)
-tran 10p 28n
-wrdata carrier_low.txt v(rfout) v(tankp) v(tankn)
 .endc
 .end

@@ -43,6 +43,9 @@ xesd_vdd vdd rfout 0 diodevdd_2kv
 xesd_vss vdd rfout 0 diodevss_2kv
 rload rfout 0 50
 
+
+* KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

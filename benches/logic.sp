@@ -38,6 +38,9 @@ ckoff keyoff 0 45f  ; shunt and clamp gates and wire
 cd d 0 80f
 cdb db 0 80f
 
+
+* KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

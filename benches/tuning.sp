@@ -39,6 +39,9 @@ xesd_vdd vdd rfout 0 diodevdd_2kv
 xesd_vss vdd rfout 0 diodevss_2kv
 rload rfout 0 50
 
+
+* KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
+.option klu
 .control
 * The print step is also the largest time step. 2 ps reads the frequency; 10 ps reads a 4 GHz
 * carrier about 0.5 % low (DR13).

@@ -73,7 +73,8 @@ test, and "open" a case that is not closed.
        suppression reading.
      - high
      - Two runs with the same stimulus, data high and low, phasors relative to the VCO in a
-       window (22 to 28 ns, see DR23) after the worst wake-up plus 5 ns, and a 0.05 dB check of the VCO
+       window of the settled circuit (8 to 12 ns from the enabled operating point, see DR23),
+       and a 0.05 dB check of the VCO
        envelope. To halve the run time, the key-off phasor for on/off is taken from the tail of
        the data-high run, 5 ns after the key falls, instead of a third run.
      - ``tests/test_carrier.py`` (-30 dB leak, 1 dB ramp, 50 MHz offset, VCO drift);
@@ -138,7 +139,7 @@ test, and "open" a case that is not closed.
      - high
      - The burst bench trims VTUNE to 4.00 GHz within 0.25 % by secant steps on 32 ns trial
        runs, and its post script fails a burst whose carrier over the chips is outside 0.5 %.
-       The carrier bench starts from one typed guess (0.65 V) and steps only outside 1 %. Both
+       The carrier bench starts from one typed guess (0.645 V) and steps only outside 1 %. Both
        print vtune_v and the carrier. The re-shaped tuning curve (DR22) puts 4.00 GHz at about
        0.56 to 0.75 V over the corners.
      - ``tests/test_burst.py`` and ``tests/test_carrier.py`` (an off-carrier burst or carrier
@@ -207,9 +208,15 @@ test, and "open" a case that is not closed.
    * - DR23
      - A VTUNE search in every carrier sample breaks the CPU budget.
      - medium
-     - One typed guess and a secant step only outside 1 %. The carrier windows moved to 22 to
-       28 ns (key off at 28 ns) after the faster wake-up, which shortens each sample by 12 %.
-       .ci/run prints its wall and CPU time.
+     - One typed guess (0.645 V) and a secant step only outside 1 %, taken on the short
+       data-low run. Measured on the first clean-clone run, a carrier sample still cost 200 to
+       360 CPU-seconds, so three more cuts followed. Every carrier run starts from the enabled
+       operating point with the tank charged near its working swing, and reads its phasors at
+       8 to 12 ns (key off at 12 ns, key-off phasor at 17 to 21 ns), which drops the 20 ns of
+       wake-up from each of the 120 samples. The extracted core is simulated with its fingers
+       merged into the schematic's devices (Magic gives 273 transistors for 48), with every
+       extracted capacitor kept. The transient benches use KLU. .ci/run prints its wall and
+       CPU time.
      - CPU time printed by .ci/run
    * - DR24
      - A loop inside the extracted core, or a break made in a copy, cannot be shown stable.

@@ -314,3 +314,13 @@ Trim against a drifting carrier
 Logic bench currents
    The logic bench printed its divider and LFSR currents in amperes under names in mA. It now
    scales them, and its post script reads the first 100 chips of D and DB.
+
+CPU time of the carrier bench on the extracted core
+   On the first clean-clone run one carrier sample took 195 to 361 CPU-seconds (four at a time
+   on 8 cores), so the 120 samples alone would have needed over 400 core-minutes. Magic
+   extracts every finger as a transistor (273 against 48), which made the extracted core 2.4
+   times as slow as the schematic one, and each run spent 20 ns on wake-up. The simulated
+   netlist now merges the fingers back (tools/merge_fingers.py), every carrier run starts from
+   the enabled operating point, and the transient benches use KLU. A 20 ps print step moved the
+   carrier by 0.7 % and the nominal suppression by 4 dB and saved no time, and the trapezoidal
+   method moved the carrier by 1.1 %, so both were dropped (carrier bench, tt, one run each).
