@@ -23,8 +23,9 @@ rtune vtune_in vtune 1k
 
 * VCO START
 * The enabled operating point holds the tank at its balance, where the kick no longer acts.
-* The tank leaves it from 0.8 V of differential charge, near its working swing.
-.ic v(tankp)=0.85 v(tankn)=0.05
+* 80 mV across the coil at the operating point puts 12 mA in it, about the peak coil current
+* of the working swing, so the tank leaves its balance near full amplitude.
+.ic v(tankp)=0.49 v(tankn)=0.41
 
 * CELLS
 * The VCO's OUTP and OUTN are ports, so no node xvco.outp exists, and the records carry tankp and tankn.
@@ -53,8 +54,9 @@ rload rfout 0 50
 
 * A looser reltol halves the 124 runs of this bench. On the worst tt sample it moved the
 * suppression by 0.2 dB (39.34 against 39.17 dB at 1e-4). KLU takes each step of the
-* extracted core in about half the time of the default solver.
-.option reltol=1e-3 klu
+* extracted core in about half the time of the default solver. The enabled operating point
+* failed at ss_cold with the default gmin and tolerances, and converges with these.
+.option reltol=1e-3 klu gmin=1e-11 abstol=1e-11 vntol=1e-5
 
 .control
 set wr_singlescale
