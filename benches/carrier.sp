@@ -1,4 +1,4 @@
-Gazmit carrier: VTUNE checked at 4.00 GHz, then VCO, LO buffer and core from their operating point with the data held low (12 ns) and high (21 ns, key off from 12 ns), 10 ps print step
+Gazmit carrier: VTUNE checked at 4.00 GHz on the data-low run (24 ns), then the data-high run (33 ns, key off from 24 ns), EN at 1 ns, 10 ps print step
 .param dhigh=1
 
 * SUPPLY
@@ -7,12 +7,10 @@ rsup vsup vdd 1
 
 * CONTROL INPUTS
 * Kit inverters on a supply of their own give EN, KEY and the held data their real edges.
-* EN is high from the start: the bench measures the settled core, so every run starts from
-* the enabled operating point instead of spending 20 ns of each of 120 samples on wake-up.
 vctl vctl 0 {vdd}
-ven_in en_in 0 0
+ven_in en_in 0 pulse({vdd} 0 1n 100p 100p 1 2)
 xinv_en en en_in vctl 0 sg13g2_inv_1
-vkey_in key_in 0 pulse(0 {vdd} 12n 100p 100p 1 2)  ; key off at 12 ns for the on/off window
+vkey_in key_in 0 pulse(0 {vdd} 24n 100p 100p 1 2)  ; key off at 24 ns for the on/off window
 xinv_key key key_in vctl 0 sg13g2_inv_1
 vd_in d_in 0 {vdd*(1-dhigh)}
 xinv_d d d_in vctl 0 sg13g2_inv_1
@@ -20,12 +18,6 @@ vdb_in db_in 0 {vdd*dhigh}
 xinv_db db db_in vctl 0 sg13g2_inv_1
 vtune_in vtune_in 0 0.6
 rtune vtune_in vtune 1k
-
-* VCO START
-* The enabled operating point holds the tank at its balance, where the kick no longer acts.
-* 80 mV across the coil at the operating point puts 12 mA in it, about the peak coil current
-* of the working swing, so the tank leaves its balance near full amplitude.
-.ic v(tankp)=0.49 v(tankn)=0.41
 
 * CELLS
 * The VCO's OUTP and OUTN are ports, so no node xvco.outp exists, and the records carry tankp and tankn.
@@ -54,9 +46,8 @@ rload rfout 0 50
 
 * A looser reltol halves the 124 runs of this bench. On the worst tt sample it moved the
 * suppression by 0.2 dB (39.34 against 39.17 dB at 1e-4). KLU takes each step of the
-* extracted core in about half the time of the default solver. The enabled operating point
-* failed at ss_cold with the default gmin and tolerances, and converges with these.
-.option reltol=1e-3 klu gmin=1e-11 abstol=1e-11 vntol=1e-5
+* extracted core in about half the time of the default solver.
+.option reltol=1e-3 klu
 
 .control
 set wr_singlescale
@@ -64,7 +55,7 @@ set wr_vecnames
 
 * VTUNE CHECK ON THE DATA-LOW RUN
 * One typed first guess, 0.645 V, between the tt and ss_hot trims. The frequency is read in
-* the phasor window, 8 to 12 ns, and only outside 1 % is a secant step taken (a typed slope
+* the phasor window, 20 to 24 ns, 5 ns after the worst wake-up, and only outside 1 % is a secant step taken (a typed slope
 * of -2 GHz/V for the first), so most samples cost no extra run and a step costs only the
 * short data-low run. Suppression is a ratio of two phasors at one frequency.
 alterparam dhigh=0
@@ -78,10 +69,10 @@ let trimmed = 0
 while runs < 3
   alter vtune_in dc = $&tune
   save v(rfout) v(tankp) v(tankn)
-  tran 10p 12n
+  tran 10p 24n
   let tank = v(tankp) - v(tankn)
-  meas tran cycle_first when tank=0 rise=1 td=8n
-  meas tran cycle_last when tank=0 rise=15 td=8n
+  meas tran cycle_first when tank=0 rise=1 td=20n
+  meas tran cycle_last when tank=0 rise=15 td=20n
   let freq = 14/(cycle_last - cycle_first)
   let runs = runs + 1
   if abs(freq/target - 1) < 0.01
@@ -108,20 +99,20 @@ let value = freq/1e9
 echo trim_carrier_ghz = $&value
 wrdata carrier_low.txt v(rfout) v(tankp) v(tankn)
 
-* DATA HIGH, KEY OFF AFTER 12 NS
-* The same stimulus up to 12 ns, so both data runs share the phasor window. reset re-reads
+* DATA HIGH, KEY OFF AFTER 24 NS
+* The same stimulus up to 24 ns, so both data runs share the phasor window. reset re-reads
 * the deck, so VTUNE is set again.
 alterparam dhigh=1
 reset
 alter vtune_in dc = $&tune
 save v(rfout) v(tankp) v(tankn) v(xcore.sop) v(xcore.mixp)
-tran 10p 21n
+tran 10p 33n
 wrdata carrier_high.txt v(rfout) v(tankp) v(tankn)
 
 * Carrier at the driver input and across the key switch, projected on the tank voltage and
 * its derivative so that no frequency has to be assumed.
 linearize v(xcore.sop) v(xcore.mixp) v(tankp) v(tankn)
-let on = (time ge 8n) and (time le 12n)
+let on = (time ge 20n) and (time le 24n)
 let ref = v(tankp) - v(tankn)
 let quad = deriv(ref)
 let a_ref = sqrt(2*mean(on*ref*ref)/mean(on))

@@ -73,8 +73,8 @@ test, and "open" a case that is not closed.
        suppression reading.
      - high
      - Two runs with the same stimulus, data high and low, phasors relative to the VCO in a
-       window of the settled circuit (8 to 12 ns from the enabled operating point, see DR23),
-       and a 0.05 dB check of the VCO
+       window after the worst wake-up plus 5 ns (20 to 24 ns with EN at 1 ns, see DR23), and a
+       0.05 dB check of the VCO
        envelope. To halve the run time, the key-off phasor for on/off is taken from the tail of
        the data-high run, 5 ns after the key falls, instead of a third run.
      - ``tests/test_carrier.py`` (-30 dB leak, 1 dB ramp, 50 MHz offset, VCO drift);
@@ -208,15 +208,16 @@ test, and "open" a case that is not closed.
    * - DR23
      - A VTUNE search in every carrier sample breaks the CPU budget.
      - medium
-     - One typed guess (0.645 V) and a secant step only outside 1 %, taken on the short
-       data-low run. Measured on the first clean-clone run, a carrier sample still cost 200 to
-       360 CPU-seconds, so three more cuts followed. Every carrier run starts from the enabled
-       operating point with the tank charged near its working swing, and reads its phasors at
-       8 to 12 ns (key off at 12 ns, key-off phasor at 17 to 21 ns), which drops the 20 ns of
-       wake-up from each of the 120 samples. The extracted core is simulated with its fingers
-       merged into the schematic's devices (Magic gives 273 transistors for 48), with every
-       extracted capacitor kept. The transient benches use KLU. .ci/run prints its wall and
-       CPU time.
+     - One typed guess (0.645 V) and a secant step only outside 1 %, taken on the data-low
+       run, the shorter of the two. Measured on the first clean-clone run, a carrier sample
+       still cost 200 to 360 CPU-seconds, so more cuts followed. The extracted core is
+       simulated with its fingers merged into the schematic's devices (Magic gives 273
+       transistors for 48), with every extracted capacitor kept, and the transient benches use
+       KLU. EN rises at 1 ns and the phasors are read over 4 ns at 20 to 24 ns, 5 ns after the
+       worst wake-up (key off at 24 ns, key-off phasor at 29 to 33 ns). A start from the enabled
+       operating point, which would have dropped the wake-up from every sample, was tried and
+       dropped, because that operating point did not converge at ss_cold. .ci/run prints its
+       wall and CPU time.
      - CPU time printed by .ci/run
    * - DR24
      - A loop inside the extracted core, or a break made in a copy, cannot be shown stable.

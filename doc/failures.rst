@@ -319,8 +319,15 @@ CPU time of the carrier bench on the extracted core
    On the first clean-clone run one carrier sample took 195 to 361 CPU-seconds (four at a time
    on 8 cores), so the 120 samples alone would have needed over 400 core-minutes. Magic
    extracts every finger as a transistor (273 against 48), which made the extracted core 2.4
-   times as slow as the schematic one, and each run spent 20 ns on wake-up. The simulated
-   netlist now merges the fingers back (tools/merge_fingers.py), every carrier run starts from
-   the enabled operating point, and the transient benches use KLU. A 20 ps print step moved the
+   times as slow as the schematic one. The simulated netlist now merges the fingers back
+   (tools/merge_fingers.py), the transient benches use KLU, the VTUNE check runs on the shorter
+   data-low run, and the phasor windows are 4 ns long. A 20 ps print step moved the
    carrier by 0.7 % and the nominal suppression by 4 dB and saved no time, and the trapezoidal
    method moved the carrier by 1.1 %, so both were dropped (carrier bench, tt, one run each).
+
+Carrier bench from the enabled operating point
+   Starting each carrier run from the enabled operating point, with the tank charged across
+   its coil, would have saved the 20 ns of wake-up in each sample (54 CPU-seconds a sample at
+   tt). The operating point of the whole enabled circuit did not converge at ss_cold, and with
+   a smaller charge and looser tolerances it failed at every corner, so the bench starts from
+   sleep with EN at 1 ns as before.

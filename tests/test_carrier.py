@@ -6,14 +6,14 @@ from gazmit.waveform import MeasureError
 
 from conftest import write_wrdata
 
-TIME = np.arange(0, 21e-9, 5e-12)
-KEY_FALL = 12e-9
+TIME = np.arange(0, 33e-9, 5e-12)
+KEY_FALL = 24e-9
 LEAK = 10 ** (-30 / 20)
 
 
 def record(data, frequency=4e9, gain=0.3, leak=LEAK, ramp_db=0.0, vco_ramp_db=None, key=1.0, phase=0.7,
            isolation=0.01):
-    """Data held high (+1) or low (-1); the key opens the switch at `key` and falls to `isolation` at 12 ns."""
+    """Data held high (+1) or low (-1); the key opens the switch at `key` and falls to `isolation` at 24 ns."""
     omega = 2 * np.pi * frequency
     key = np.where(TIME < KEY_FALL, key, isolation)
     ramp = 10 ** (ramp_db / 20 * (TIME / TIME[-1]))
@@ -26,7 +26,7 @@ def record(data, frequency=4e9, gain=0.3, leak=LEAK, ramp_db=0.0, vco_ramp_db=No
 def figures(low_vco_ramp_db=None, **options):
     high = record(+1, **options)
     low = record(-1, vco_ramp_db=low_vco_ramp_db, **options)
-    return measure.carrier_figures(high, low, 8e-9, 12e-9, 17e-9, 21e-9)
+    return measure.carrier_figures(high, low, 20e-9, 24e-9, 29e-9, 33e-9)
 
 
 def test_leak_of_minus_30_db_reads_30_db():
@@ -77,7 +77,7 @@ def test_flat_vco_fails():
     time, rfout, vco = record(1)
     flat = (time, rfout, np.zeros_like(vco))
     with pytest.raises(MeasureError):
-        measure.carrier_figures(flat, flat, 8e-9, 12e-9, 17e-9, 21e-9)
+        measure.carrier_figures(flat, flat, 20e-9, 24e-9, 29e-9, 33e-9)
 
 
 def test_on_off_is_on_over_off():
@@ -89,7 +89,7 @@ def test_on_off_is_on_over_off():
 def test_record_ending_before_the_off_window_fails(tmp_path, capsys):
     for label, data in (("high", 1), ("low", -1)):
         time, rfout, vco = record(data)
-        keep = time < 12e-9
+        keep = time < 24e-9
         write_wrdata(tmp_path / f"carrier_{label}.txt", time[keep], {"v(rfout)": rfout[keep],
                                                                       "v(outp)": vco[keep], "v(outn)": -vco[keep]})
     assert post.main(["carrier", "--dir", str(tmp_path)]) != 0
