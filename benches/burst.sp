@@ -1,4 +1,4 @@
-Gazmit burst: VTUNE trimmed to 4.00 GHz, then the whole transmitter from enable, 140 ns at a 5 ps print step
+Gazmit burst: VTUNE trimmed to 4.00 GHz, then the whole transmitter from enable, 125 ns at a 5 ps print step
 .include cells/transmitter.spice
 
 * SUPPLY
@@ -33,7 +33,8 @@ set wr_singlescale
 set wr_vecnames
 
 * VTUNE SEARCH
-* Secant steps on trial runs of 32 ns, with the frequency read over 32 cycles from 20 ns.
+* Secant steps on trial runs of 24 ns, with the frequency read over 28 cycles from 16 ns, after
+* the carrier has settled within 0.5 % (7 to 12 ns after EN over the corners).
 * The first step takes a typed slope of -2 GHz/V. The trial tolerance is 0.25 %, half the
 * trim window, because the frequency of the full run is read again over the chips.
 let target = 4e9
@@ -45,11 +46,11 @@ let converged = 0
 while trials < 6
   alter vtune_in dc = $&tune
   save v(xdut.tankp) v(xdut.tankn)
-  tran 5p 32n
+  tran 5p 24n
   let tank = v(xdut.tankp) - v(xdut.tankn)
-  meas tran cycle_first when tank=0 rise=1 td=20n
-  meas tran cycle_last when tank=0 rise=33 td=20n
-  let freq = 32/(cycle_last - cycle_first)
+  meas tran cycle_first when tank=0 rise=1 td=16n
+  meas tran cycle_last when tank=0 rise=29 td=16n
+  let freq = 28/(cycle_last - cycle_first)
   let trials = trials + 1
   let value = freq/1e9
   echo trim_vtune_{$&trials}_v = $&tune
@@ -84,7 +85,7 @@ echo trim_trials = $&trials
 * BURST
 alter vtune_in dc = $&tune
 save v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) v(xdut.keyon) i(vsup) v(vsup)
-tran 5p 140n
+tran 5p 125n
 let isup = -i(vsup)
 wrdata burst.txt v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) isup v(vsup) v(xdut.keyon)
 .endc

@@ -1,4 +1,4 @@
-Gazmit tuning: VCO from enable, 45 ns runs at VTUNE 0.2 and 1.0 V and 24 ns runs at 0.4 and 0.8 V, 2 ps print step
+Gazmit tuning: VCO from enable, 45 ns runs at VTUNE 0.2 and 1.0 V and 24 ns runs at 0.4 and 0.8 V, 5 ps print step
 
 * SUPPLY
 vsup vsup 0 {vdd}
@@ -43,14 +43,15 @@ rload rfout 0 50
 * KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
 .option klu
 .control
-* The print step is also the largest time step. 2 ps reads the frequency; 10 ps reads a 4 GHz
-* carrier about 0.5 % low (DR13).
+* The print step is also the largest time step. 10 ps read the frequency 0.36 to 0.54 % low
+* against 2 ps at tt, so 5 ps reads it about 0.1 % low, while both tuning rows keep more than
+* 250 MHz of margin at every corner.
 save v(en) v(tankp) v(tankn) v(vtune) v(vdd) v(xvco.tune_p) v(xvco.tail) i(vvco_supply)
 set wr_singlescale
 set wr_vecnames
 
 * VTUNE 0.2 V
-tran 2p 45n
+tran 5p 45n
 wrdata tuning_low.txt v(tankp) v(tankn) v(en)
 let common = (v(tankp) + v(tankn))/2
 let gate_p = v(xvco.tune_p)
@@ -74,7 +75,7 @@ echo vco_supply_vtune02_ma = $&value
 
 * VTUNE 1.0 V
 alter vtune_in dc = 1.0
-tran 2p 45n
+tran 5p 45n
 wrdata tuning_high.txt v(tankp) v(tankn) v(en)
 let common = (v(tankp) + v(tankn))/2
 let gate_p = v(xvco.tune_p)
@@ -99,7 +100,7 @@ echo vco_supply_vtune10_ma = $&value
 * VTUNE 0.4 V, SHORT
 * Only the frequency is read, over 19 to 24 ns (the post script), to show where 4.00 GHz falls.
 alter vtune_in dc = 0.4
-tran 2p 24n
+tran 5p 24n
 wrdata tuning_v04.txt v(tankp) v(tankn) v(en)
 let common = (v(tankp) + v(tankn))/2
 let gate_p = v(xvco.tune_p)
@@ -111,7 +112,7 @@ echo varactor_gate_vtune04_v = $&gate
 * VTUNE 0.8 V, SHORT
 * Only the frequency is read, over 19 to 24 ns (the post script), to show where 4.00 GHz falls.
 alter vtune_in dc = 0.8
-tran 2p 24n
+tran 5p 24n
 wrdata tuning_v08.txt v(tankp) v(tankn) v(en)
 let common = (v(tankp) + v(tankn))/2
 let gate_p = v(xvco.tune_p)
