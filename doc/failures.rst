@@ -328,6 +328,7 @@ CPU time of the carrier bench on the extracted core
 Carrier bench from the enabled operating point
    Starting each carrier run from the enabled operating point, with the tank charged across
    its coil, would have saved the 20 ns of wake-up in each sample (54 CPU-seconds a sample at
-   tt). The operating point of the whole enabled circuit did not converge at ss_cold, and with
-   a smaller charge and looser tolerances it failed at every corner, so the bench starts from
-   sleep with EN at 1 ns as before.
+   tt). With 0.8 V across the coil the enabled operating point did not converge at ss_cold.
+   With 80 mV it converged at all four corners (50 to 82 CPU-seconds a run), but every
+   mismatch sample at ss_cold failed it, so the bench starts from sleep with EN at 1 ns as
+   before.
