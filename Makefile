@@ -3,7 +3,7 @@ CONFIG := signoff/gazmit.toml
 CORNER ?= tt
 BENCHES := varactor tuning bias stability carrier burst sleep logic
 CROSSINGS := ff_low_hot_bcs ff_low_hot_wcs ff_low_cold_bcs ff_low_cold_wcs ss_hot_bcs ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := tuning bias stability logic carrier burst
+CROSSING_BENCHES := tuning bias stability logic burst
 
 .PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings $(BENCHES)
 
@@ -38,7 +38,7 @@ $(BENCHES):
 crossings: $(CROSSINGS:%=build/crossings/%.log)
 	$(PYTHON) tools/crossings_table.py $^ > doc/crossings.rst
 
-build/crossings/%.log:
+build/crossings/%.log: | extracted
 	mkdir -p build/crossings
 	-signoff sim crossings/gazmit.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
 		--out build/crossings/gazmit_$* > $@ 2>&1

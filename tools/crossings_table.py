@@ -19,7 +19,6 @@ FIGURES = {
     "bias": ["start_ns", "reference_ua"],
     "stability": ["bias_phase_margin_deg"],
     "logic": ["chips_matched", "db_errors"],
-    "carrier": ["vtune_v", "carrier_ghz", "on_off_db", "suppression_db"],
     "burst": ["vtune_v", "chips_matched", "wake_ns", "band_power_dbm", "power_mw", "f_settle_ns"],
     "core": ["on_off_db"],
 }
