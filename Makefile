@@ -22,7 +22,7 @@ layout:
 # Magic extracts every finger as a transistor of its own. The simulated netlist merges them
 # back into the schematic's devices, with every extracted capacitor kept.
 extracted: layout
-	signoff extract signoff/core.toml core
+	signoff extract signoff/core.toml core -D merged=
 	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 layout-png: layout

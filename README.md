@@ -53,60 +53,81 @@ is not met, and every part not built yet, stands in `signoff/pending` with its r
 
 ## Design notes
 
+- The varactor gates return to a divider from their own tank node, at 0.70 of the tank common
+  mode (0.30 to 0.33 V), and the coil is 2.7 nH. That puts 4.00 GHz at VTUNE 0.52 to 0.74 V
+  over the corners, with f(0.4 V) above and f(0.8 V) below 4.00 GHz at every corner and
+  crossing. The divider matches the share of the enable step that reaches the gates through
+  their coupling caps, so the carrier is within 0.5 % of its final frequency 7 to 12 ns after
+  EN. With EN low the tank and the divider sit at VSS and draw nothing.
 - The VCO's PMOS cross-coupled gates are AC coupled and returned to VSS, with a PMOS tail at the
-  top, so the 1.08 V stack is Vsd,tail + Vsd,p + Vgs,n. A DC-coupled stack left the tail under
-  2 mV of headroom at ss_cold.
+  top, so the 1.08 V stack is Vsd,tail + Vsd,p + Vgs,n.
+- The driver is a current-reuse pair: an NMOS and a PMOS take the same phase of the key switch
+  output through caps of their own and share one current into RFOUT. The other phase drives a
+  matched NMOS and PMOS gate-load dummy, so the mixer stays balanced. An rppd from VDD carries
+  the difference of the two mirrored currents and sets the output DC without a loop. In the
+  core alone the reuse gave only 0.6 to 0.8 dB, because the PMOS gates load a network that is
+  already set by capacitance.
+- The bias is a Vgs/R reference with a follower and a PMOS mirror. A weak PMOS injection into
+  its resistor raises it at low supply, against the blocks' mirrors, and its loop shows 86 to
+  118 degrees of phase margin. The core and the VCO still lose 17 % and 15 % of their tt
+  current at ss_hot, from their own headroom.
 - The divider's first divide-by-2 is a CML master-slave pair AC coupled to the tank, followed
-  by a CML-to-CMOS converter and one TSPC stage. Static input inverters gave no chip clock at
-  the slow corners.
-- Only one side of the common-source driver carries current (6.7 mA into 85 ohm at tt). The
-  other side is a gate-load dummy, and the current went to the mixer tail (5.4 mA) and the LO
-  buffer (2 mA).
+  by a CML-to-CMOS converter and one TSPC stage.
 - KEYON is KEY gated by the divider's release (11 to 14 ns after EN), so every burst starts
   spread and the wake-up time includes the release. Chip 1 lasts 2 to 3 ns.
-- While the bias and the driver's gate bias start, RFOUT shows a step of about 50 mV through the
-  output DC block, before the key opens (see `doc/burst_tt.png`).
+- The core (mixer, key switch and driver) is drawn by `tools/layout_core.py`: the mixer's LO
+  pair and quad interdigitated about a common centroid with dummies at the row ends, in a
+  channel mirrored about the tail, the key switch mirrored about its shunt, and the driver
+  under its coupling and output caps. Magic extracts every finger as a transistor, so the
+  simulated netlist merges the fingers back into the schematic's devices
+  (`tools/merge_fingers.py`) and keeps every extracted capacitor.
 
-![Burst at tt](doc/burst_tt.png)
+![Core layout](doc/core_layout.png)
 
-`doc/burst_tt.png` was made by `tools/plot_burst.py` from `signoff sim signoff/gazmit.toml
-burst --corner tt` on this design: EN and the chip clock, RFOUT, and the RMS of each chip
-relative to the final chips.
+`doc/core_layout.png` is drawn by `tools/plot_layout.py` from `make layout` (388 by 150 um).
 
 ## Running
 
-The main job, one burst of the whole transmitter at the typical corner, printing its figures
-(chips matched, wake-up, band power, supply power):
+The main job, one burst of the whole transmitter at the typical corner with VTUNE trimmed to
+4.00 GHz, printing its figures (chips matched, wake-up, band power, supply power, the trimmed
+VTUNE and the carrier):
 
     make burst
 
-The tests: the unit tests of the measurement code, then the whole sign-off run over every
-corner and mismatch sample (about 35 minutes on 8 cores):
+The tests: the core layout and its extraction, the unit tests of the measurement code, then the
+whole sign-off run of both configurations over every corner and mismatch sample:
 
     make test
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner, and `make tables` writes the sizing
-tables into `build/tables/`. `.ci/run` installs the Python packages of `requirements.txt` and
-runs `make tables` and `make test`.
+`make BENCH CORNER=ss_cold` runs one bench at one corner, `make layout` writes the core's GDS
+into `build/gds/`, `make tables` writes the sizing tables into `build/tables/`, and
+`make -j 7 crossings` runs the shortest bench of each block and the burst at the seven
+crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst`.
+`.ci/run` installs the Python packages of `requirements.txt`, runs `make tables` and
+`make test`, and prints its wall and CPU time.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/gazmit.toml` runs
-every bench at the four corners of the specification (tt; ss at 1.08 V and 85 C; ss at 1.08 V
-and -20 C; ff at 1.32 V and 85 C), with 30 fixed-seed mismatch samples for carrier
-suppression, and holds each figure to the locked limits in `signoff/gazmit.limits.toml`. Its
-last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list.
+with ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. There are two configurations.
+`signoff run signoff/gazmit.toml` runs every bench at the four corners of the specification
+(tt; ss at 1.08 V and 85 C; ss at 1.08 V and -20 C; ff at 1.32 V and 85 C), with 30
+fixed-seed mismatch samples for carrier suppression, on the schematic blocks and the extracted
+core, and holds each figure to the locked limits in `signoff/gazmit.limits.toml`.
+`signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction) and runs it alone
+for the core_on_off row of `signoff/core.limits.toml`. The last line of each run is its
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list, `signoff/pending`.
 
 ## Varactor
 
 The kit has no sg13_lv varactor. The VCO tunes with an sg13_lv_pmos (140 um by 1 um) whose
-source, drain and n-well are tied to VTUNE, with its gate AC coupled to the tank and returned
-to VSS, so VTUNE alone sets its bias. We chose it over the thick-oxide sg13_hv_svaricap from
-the varactor testbench at all four corners: at the working amplitude the lv device gives a
-branch capacitance ratio of 1.7 to 2.5, against 1.15 for the svaricap, which cannot cover 3.8
-to 4.2 GHz once the fixed tank capacitance is counted. The tables are in `doc/varactor.rst`.
+source, drain and n-well are tied to VTUNE, with its gate AC coupled to the tank, so it works
+in depletion and inversion, not in accumulation as the specification names it. The same
+device biased into accumulation tunes as well, but its bias follows VDD, and the thick-oxide
+sg13_hv_svaricap gives a branch ratio of only 1.14 to 1.17 at the working amplitude, which
+cannot cover 3.8 to 4.2 GHz. The tables of all three at every corner are in
+`doc/varactor.rst`.
 
 ## Documents
 
@@ -114,3 +135,4 @@ to 4.2 GHz once the fixed tank capacitance is counted. The tables are in `doc/va
 - `doc/design_review.rst`: the plan review, each case with its fix and the test that covers it
 - `doc/varactor.rst`: the varactor C-V tables and the choice
 - `doc/failures.rst`: design failures met while building, with cause and fix
+- `doc/crossings.rst`: every bench result at the seven crossings, failures too
