@@ -121,7 +121,11 @@ def make_pcells():
         pairs = " ".join(f"{key}={value}u" if key != "ng" else f"{key}={value}" for key, value in params.items())
         lines.append(f"{name} {pcell} {folder / (name + '.gds')} {pairs}")
     request.write_text("\n".join(lines) + "\n")
-    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT))
+    # The kit's PCell library writes its preprocessed modules under the temporary folder by
+    # fixed names, so two KLayout runs at once (a fault copy, the crossings) would race there.
+    scratch = folder / "tmp"
+    scratch.mkdir(exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT), TMPDIR=str(scratch))
     subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tools" / "pcells.py"), "-rd", f"request={request}"],
                    check=True, env=environment)
     cells = {}
