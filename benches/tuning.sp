@@ -43,9 +43,9 @@ rload rfout 0 50
 * KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
 .option klu
 .control
-* The print step is also the largest time step. 10 ps read the frequency 0.36 to 0.54 % low
-* against 2 ps at tt, so 5 ps reads it about 0.1 % low, while both tuning rows keep more than
-* 250 MHz of margin at every corner.
+* The print step is also the largest time step. At tt 5 ps reads the frequency 0.3 to 0.5 %
+* low against 2 ps, about as 10 ps does, and both tuning rows keep more than 250 MHz of margin
+* at every corner.
 save v(en) v(tankp) v(tankn) v(vtune) v(vdd) v(xvco.tune_p) v(xvco.tail) i(vvco_supply)
 set wr_singlescale
 set wr_vecnames

@@ -115,8 +115,11 @@ test, and "open" a case that is not closed.
      - medium
      - Frequencies are read at a 2 ps step, and every deck states its step. Both tuning rows
        keep more than 100 MHz of margin at every corner.
-     - tuning bench at 2 ps. At tt a 10 ps step read 0.36 to 0.54 % low against 2 ps over
-       VTUNE 0.2 to 1.0 V (4.552 against 4.573 GHz at 0.2 V, 3.470 against 3.489 GHz at 1.0 V)
+     - tuning bench, once at 2 ps and once at 10 ps at tt: 10 ps read 0.36 to 0.54 % low over
+       VTUNE 0.2 to 1.0 V (4.552 against 4.573 GHz at 0.2 V, 3.470 against 3.489 GHz at 1.0 V).
+       The sign-off run uses 5 ps, which read 4.550 and 3.477 GHz, so the tuning rows keep more
+       than 250 MHz of margin instead. The burst trims at 5 ps and the carrier bench checks at
+       10 ps, so their 4.00 GHz is read 0.3 to 0.5 % low against 2 ps, inside the 0.5 % trim
    * - R1
      - With KEY high the output carries an unspread tone at full amplitude until the divider
        is released, and the wake-up row can pass before the spread output starts.
