@@ -4,8 +4,8 @@ Gazmit is a duty-cycled, noise-like OOK transmitter core for low-data-rate UWB r
 SG13G2 at 1.2 V (1.08 to 1.32 V, -20 to 85 C). A 4 GHz complementary LC VCO is multiplied in a
 Gilbert mixer by a 1 Gchip/s pseudo-random chip stream from a 15-bit TSPC LFSR
 (x^15 + x^14 + 1), which spreads the carrier into a BPSK band of about 3 to 5 GHz. A T-type
-switch keys that band on and off with the data, and a common-source driver delivers it into
-50 ohm. The chip clock is the VCO divided by 4, so the centre frequency and the bandwidth are
+switch keys that band on and off with the data, and a current-reuse common-source driver
+delivers it into 50 ohm. The chip clock is the VCO divided by 4, so the centre frequency and the bandwidth are
 set by the VCO and the divide ratio rather than by an analog chaotic oscillator. The core
 sleeps between bits and wakes from enable to full output in under 30 ns.
 
@@ -22,7 +22,9 @@ sleeps between bits and wakes from enable to full output in under 30 ns.
 
 Every block is a hand-written SPICE subcircuit in `cells/`, sized from gm/ID and gate-delay
 tables that `make tables` generates with ngspice. The top level `cells/transmitter.spice`
-wires the blocks together (see `doc/blocks.rst` for ports and nets).
+wires the blocks together (see `doc/blocks.rst` for ports and nets). The core (mixer, key
+switch and driver) is drawn by `tools/layout_core.py` and simulated from its extraction in
+every bench that holds it. The VCO, divider, LFSR, bias and enable stay schematic.
 
 ## Results
 
