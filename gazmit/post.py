@@ -141,7 +141,17 @@ def burst(args):
     values = measure.chip_phasors(time, rfout, vco, edges[:CHIPS], period, latency)
     decided = measure.recover_chips(values, reference)
     starts, envelope, chip_one = measure.chip_envelope(time, rfout, edges, period, at, latency)
-    wake, final, woken = measure.wake_time(starts, envelope, chip_one, at)
+    try:
+        wake, final, woken = measure.wake_time(starts, envelope, chip_one, at)
+    except MeasureError as error:
+        # An envelope that never settles within 1 dB still gives every other figure. The wake-up
+        # is then the end of chip 100, printed as a lower bound that fails its row.
+        if "outside" not in str(error):
+            raise
+        woken = chip_one
+        final = float(np.mean(envelope[chip_one + 59:chip_one + CHIPS]))
+        wake = float(starts[chip_one + CHIPS - 1] + period - at)
+        print(f"burst: {error}, so wake_ns is the end of chip {CHIPS} as a lower bound", file=sys.stderr)
     band_start = starts[max(woken, chip_one)]
     band_stop = edges[CHIPS - 1] + latency
     power = measure.mean_between(time, table["v(vsup)"] * table["isup"], edges[58] + latency,
