@@ -247,6 +247,15 @@ Chip window against the clock-to-data delay
    of a chip-clock period that starts at the clock edge. The burst measurement delays each chip
    window by the clock-to-data latency read from the chip clock and data records.
 
+Chip envelope ripple at the slow corners
+   On the extracted core the burst at ss_hot and ss_cold gave no wake-up: in steady state the RMS
+   of each chip swings by about +1.4 and -1.0 dB around its mean with the chip pattern, so the
+   1 dB band that defines the wake-up is never held (burst, clean-clone run). At tt and ff_hot
+   the ripple stays inside 1 dB and the wake-up is 11.7 and 11.2 ns. The mixer output and the
+   key switch set the bandwidth of the path by capacitance, and the current-reuse PMOS gates
+   add to it. The post script now prints the other figures of such a burst and the end of
+   chip 100 as a lower bound of the wake-up. Open, and listed in signoff/pending.
+
 Core layout
 -----------
 
