@@ -152,8 +152,8 @@ test, and "open" a case that is not closed.
      - high
      - Carrier at 4.00 GHz, a current-reuse driver (DR20, DR21) and a reference that holds the
        tails closer over the corners (DR16). On the extracted core band power is -5.8, -8.8,
-       -6.6 and -8.2 dBm at tt, ss_hot, ss_cold and ff_hot (burst bench, clean-clone run), so
-       the -9 dBm target is missed by 0.2 dB at ss_hot while the row is met.
+       -6.6 and -8.2 dBm at tt, ss_hot, ss_cold and ff_hot (burst bench, clean-clone run),
+       inside the -9 dBm target at every corner.
      - row band_power at every corner on the extracted core; the crossings run
    * - DR16
      - The bias bench measured copies of the mirrors that differ from the blocks, and the
