@@ -55,9 +55,10 @@ set wr_vecnames
 
 * VTUNE CHECK ON THE DATA-LOW RUN
 * One typed first guess, 0.645 V, between the tt and ss_hot trims. The frequency is read in
-* the phasor window, 20 to 24 ns, 5 ns after the worst wake-up, and only outside 1 % is a secant step taken (a typed slope
-* of -2 GHz/V for the first), so most samples cost no extra run and a step costs only the
-* short data-low run. Suppression is a ratio of two phasors at one frequency.
+* the phasor window, 20 to 24 ns, which starts 5 ns after the key opens at the slowest corner.
+* Only outside 1 % is a secant step taken (a typed slope of -2 GHz/V for the first), so most
+* samples cost no extra run and a step costs only the short data-low run. Suppression is a
+* ratio of two phasors at one frequency.
 alterparam dhigh=0
 reset
 let target = 4e9

@@ -73,7 +73,7 @@ test, and "open" a case that is not closed.
        suppression reading.
      - high
      - Two runs with the same stimulus, data high and low, phasors relative to the VCO in a
-       window after the worst wake-up plus 5 ns (20 to 24 ns with EN at 1 ns, see DR23), and a
+       window 5 ns after the key opens at the slowest corner (20 to 24 ns with EN at 1 ns, see DR23), and a
        0.05 dB check of the VCO
        envelope. To halve the run time, the key-off phasor for on/off is taken from the tail of
        the data-high run, 5 ns after the key falls, instead of a third run.
@@ -218,7 +218,7 @@ test, and "open" a case that is not closed.
        simulated with its fingers merged into the schematic's devices (Magic gives 273
        transistors for 48), with every extracted capacitor kept, and the transient benches use
        KLU. EN rises at 1 ns and the phasors are read over 4 ns at 20 to 24 ns, 5 ns after the
-       worst wake-up (key off at 24 ns, key-off phasor at 29 to 33 ns). A start from the enabled
+       key opens at the slowest corner (key off at 24 ns, key-off phasor at 29 to 33 ns). A start from the enabled
        operating point, which would have dropped the wake-up from every sample, was tried and
        dropped, because that operating point did not converge at ss_cold. .ci/run prints its
        wall and CPU time.
