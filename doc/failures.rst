@@ -248,13 +248,15 @@ Chip window against the clock-to-data delay
    window by the clock-to-data latency read from the chip clock and data records.
 
 Chip envelope ripple at the slow corners
-   On the extracted core the burst at ss_hot and ss_cold gave no wake-up: in steady state the RMS
-   of each chip swings by about +1.4 and -1.0 dB around its mean with the chip pattern, so the
-   1 dB band that defines the wake-up is never held (burst, clean-clone run). At tt and ff_hot
-   the ripple stays inside 1 dB and the wake-up is 11.7 and 11.2 ns. The mixer output and the
-   key switch set the bandwidth of the path by capacitance, and the current-reuse PMOS gates
-   add to it. The post script now prints the other figures of such a burst and the end of
-   chip 100 as a lower bound of the wake-up. Open, and listed in signoff/pending.
+   On the extracted core the burst at ss_hot and ss_cold gave no wake-up (burst, clean-clone
+   run). RFOUT overshoots at every data transition, to about 200 mV peak against 130 mV in
+   steady state at ss_hot (doc/burst_ss_hot.png), so the chips that start with a transition
+   read about 1.4 dB above the rest and those without one about 1 dB below final, and the 1 dB
+   band that defines the wake-up is never held. At tt the same pattern stays inside 1 dB and
+   the wake-up is 11.7 ns (11.2 ns at ff_hot). The cause is not analysed yet. The D and DB
+   edges at the quad and the step of the mixer's output common mode when the quad switches are
+   the first suspects. The post script now prints the other figures of such a burst and the
+   end of chip 100 as a lower bound of the wake-up. Open, and listed in signoff/pending.
 
 Core layout
 -----------
