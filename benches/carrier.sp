@@ -56,6 +56,7 @@ set wr_vecnames
 * VTUNE CHECK ON THE DATA-LOW RUN
 * One typed first guess, 0.645 V, between the tt and ss_hot trims. The frequency is read in
 * the phasor window, 20 to 24 ns, which starts 5 ns after the key opens at the slowest corner.
+* It counts 11 cycles, so that a guess as low as 3.3 GHz still ends inside the run.
 * Only outside 1 % is a secant step taken (a typed slope of -2 GHz/V for the first), so most
 * samples cost no extra run and a step costs only the short data-low run. Suppression is a
 * ratio of two phasors at one frequency.
@@ -73,8 +74,8 @@ while runs < 3
   tran 10p 24n
   let tank = v(tankp) - v(tankn)
   meas tran cycle_first when tank=0 rise=1 td=20n
-  meas tran cycle_last when tank=0 rise=15 td=20n
-  let freq = 14/(cycle_last - cycle_first)
+  meas tran cycle_last when tank=0 rise=12 td=20n
+  let freq = 11/(cycle_last - cycle_first)
   let runs = runs + 1
   if abs(freq/target - 1) < 0.01
     let trimmed = 1

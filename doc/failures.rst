@@ -343,3 +343,9 @@ Carrier bench from the enabled operating point
    With 80 mV it converged at all four corners (50 to 82 CPU-seconds a run), but every
    mismatch sample at ss_cold failed it, so the bench starts from sleep with EN at 1 ns as
    before.
+
+Carrier check past the end of the data-low run
+   The clean-clone run voided 9 of the 30 ff_hot carrier samples. At the typed guess the
+   carrier is about 3.7 GHz there, and the 15th rising crossing after 20 ns fell past the end
+   of the 24 ns run, so the frequency measure found nothing. The check counts 11 cycles now,
+   which ends inside the run for a carrier down to 3.3 GHz.
