@@ -1,4 +1,5 @@
-"""Writes doc/crossings.rst from the logs of `make crossings` (one log a crossing)."""
+"""Writes doc/crossings.rst from the logs of `make crossings` (one log a crossing, and burst_CROSSING.log
+where the burst was run again on its own)."""
 import re
 import sys
 from datetime import date
@@ -60,10 +61,13 @@ def table(bench, results):
 def main(paths):
     results = {}
     for path in paths:
-        crossing = Path(path).stem
+        crossing = Path(path).stem.removeprefix("burst_")
         if crossing not in CROSSINGS:
             raise SystemExit(f"{path}: not a crossing log")
-        results[crossing] = parse(path)
+        figures, rows = parse(path)
+        known = results.setdefault(crossing, ({}, []))
+        known[0].update(figures)
+        known[1].extend(rows)
     out = [
         "Crossings",
         "=========",

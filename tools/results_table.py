@@ -32,12 +32,24 @@ def read_values(path, figures, netlists):
 
 
 def printed(run, bench, name, corner):
-    """A figure that a bench printed as 'name = value' in its run log at one corner."""
-    log = Path(run) / "spec" / bench / corner / "run.log"
-    if not log.is_file():
-        return None
-    found = re.findall(rf"^{name} = (\S+)$", log.read_text(errors="replace"), re.MULTILINE)
+    """A figure that a bench's deck or post script printed as 'name = value' at one corner."""
+    found = []
+    for log in ("run.log", "post.log"):
+        path = Path(run) / "spec" / bench / corner / log
+        if path.is_file():
+            found += re.findall(rf"^{name} = (\S+)$", path.read_text(errors="replace"), re.MULTILINE)
     return float(found[-1]) if found else None
+
+
+def source(runs, row):
+    """Schematic, or extracted core where the row's bench simulated the drawn core."""
+    bench = row["figure"].split(".")[0]
+    for run in runs:
+        cells = Path(run) / "spec" / bench / "tt" / "cells.spice"
+        if cells.is_file():
+            text = cells.read_text(errors="replace")
+            return "schematic blocks, extracted core" if "extracted" in text else "schematic"
+    return None
 
 
 def main():
@@ -80,8 +92,9 @@ def main():
             ok = value >= row["min"] if "min" in row else value <= row["max"]
             met = met and ok
             cells.append(f"{value:.4g}" + ("" if ok else " (missed)"))
-        source = ", ".join(sorted(netlists[row["name"]])) or "none"
-        print(f"| {row['name']} | {limit} | " + " | ".join(cells) + f" | {'yes' if met and measured else 'no'} | {source} |")
+        found = source(args.run, row) if figures[row["name"]] else None
+        source_words = found or ", ".join(sorted(netlists[row["name"]])) or "none"
+        print(f"| {row['name']} | {limit} | " + " | ".join(cells) + f" | {'yes' if met and measured else 'no'} | {source_words} |")
     for bench, name, words, unit in TRIMMED:
         cells = []
         for corner in CORNERS:
