@@ -125,7 +125,9 @@ into `build/gds/`, `make tables` writes the sizing tables into `build/tables/`, 
 `make -j 7 crossings` runs the shortest bench of each block and the burst at the seven
 crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst`.
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make tables` and
-`make test`, and prints its wall and CPU time.
+`make test`, and prints its wall and CPU time. On a clean clone it took 3957 s of wall time on
+8 cores and 338 core-minutes of CPU time, over the budget of 200 core-minutes (listed in
+`signoff/pending`), so a 2-core machine needs about three hours.
 
 ## Sign-off
 
