@@ -36,7 +36,7 @@ $(BENCHES):
 # Outside CI. Each crossing runs in a folder of its own, one bench after another, so
 # `make -j 7 crossings` takes one core a crossing. A failed run is recorded, not fatal.
 crossings: $(CROSSINGS:%=build/crossings/%.log)
-	$(PYTHON) tools/crossings_table.py $^ > doc/crossings.rst
+	$(PYTHON) tools/crossings_table.py build/crossings > doc/crossings.rst
 
 build/crossings/%.log: | extracted
 	mkdir -p build/crossings

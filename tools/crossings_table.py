@@ -1,5 +1,10 @@
-"""Writes doc/crossings.rst from the logs of `make crossings` (one log a crossing, and burst_CROSSING.log
-where the burst was run again on its own)."""
+"""Writes doc/crossings.rst from the run folders of `make crossings` under build/crossings.
+
+Each crossing has the folders gazmit_CROSSING and core_CROSSING, and burst_CROSSING where the
+burst was run again on its own. A figure is read from the post script's log or, for the figures
+that a deck prints itself, from the run log. A bench with no figures failed or did not finish,
+and its run log says which.
+"""
 import re
 import sys
 from datetime import date
@@ -16,7 +21,7 @@ CROSSINGS = {
 }
 
 FIGURES = {
-    "tuning": ["f_high_ghz", "f_low_ghz", "f_vtune04_ghz", "f_vtune08_ghz", "start_ns"],
+    "tuning": ["f_high_ghz", "f_low_ghz", "f_vtune04_ghz", "f_vtune08_ghz", "start_ns", "amplitude_high_v"],
     "bias": ["start_ns", "reference_ua"],
     "stability": ["bias_phase_margin_deg"],
     "logic": ["chips_matched", "db_errors"],
@@ -24,58 +29,67 @@ FIGURES = {
     "core": ["on_off_db"],
 }
 
-FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
-ROW_LINE = re.compile(r"^row (\w+), (.*)$")
+FOLDERS = {"core": ["core_{crossing}"], "burst": ["burst_{crossing}", "gazmit_{crossing}"]}
 
 
-def parse(path):
-    """Figures by bench, and the verdict lines of the rows, from one crossing's log."""
-    figures, rows = {}, []
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = ROW_LINE.match(line)
-        if match:
-            rows.append((match.group(1), match.group(2)))
-            continue
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) in FIGURES:
-            values = {}
-            for item in match.group(3).split(", "):
-                name, _, value = item.partition("=")
-                values[name.strip()] = value.strip()
-            figures[match.group(1)] = values
-    return figures, rows
+def figures(root, crossing, bench):
+    """The figures of one bench at one crossing, or None where it gave none."""
+    for pattern in FOLDERS.get(bench, ["gazmit_{crossing}"]):
+        run = Path(root) / pattern.format(crossing=crossing) / "spec" / bench / crossing
+        found = {}
+        for log in ("run.log", "post.log"):
+            path = run / log
+            if path.is_file():
+                for name, value in re.findall(r"^(\w+) = (\S+)$", path.read_text(errors="replace"), re.MULTILINE):
+                    found[name] = value
+        if any(name in found for name in FIGURES[bench][1:] or FIGURES[bench]):
+            return found
+    return None
 
 
-def table(bench, results):
+def reason(root, crossing, bench):
+    """Why a bench gave no figures: the post script's message, else the run's state."""
+    for pattern in FOLDERS.get(bench, ["gazmit_{crossing}"]):
+        run = Path(root) / pattern.format(crossing=crossing) / "spec" / bench / crossing
+        post = run / "post.log"
+        if post.is_file():
+            for line in post.read_text(errors="replace").splitlines():
+                if line.startswith(f"{bench}: "):
+                    return line[len(bench) + 2:]
+        if (run / "run.log").is_file():
+            return "the run did not finish or its deck failed"
+    return "not run"
+
+
+def table(root, bench):
     names = FIGURES[bench]
     lines = [f".. list-table:: {bench}", "   :header-rows: 1", "", "   * - crossing"]
     lines += [f"     - {name}" for name in names]
-    for crossing, (figures, _) in results.items():
-        values = figures.get(bench)
+    failures = []
+    for crossing in CROSSINGS:
+        values = figures(root, crossing, bench)
         lines.append(f"   * - {crossing}")
         for name in names:
             lines.append(f"     - {values.get(name, '') if values else 'no figures'}")
-    return lines
+        if not values:
+            failures.append(f"- {bench} at {crossing}: {reason(root, crossing, bench)}")
+    return lines + ([""] + failures if failures else [])
 
 
-def main(paths):
-    results = {}
-    for path in paths:
-        crossing = Path(path).stem.removeprefix("burst_")
-        if crossing not in CROSSINGS:
-            raise SystemExit(f"{path}: not a crossing log")
-        figures, rows = parse(path)
-        known = results.setdefault(crossing, ({}, []))
-        known[0].update(figures)
-        known[1].extend(rows)
+def main(argv):
+    if len(argv) != 2 or not Path(argv[1]).is_dir():
+        raise SystemExit("usage: python3 tools/crossings_table.py build/crossings")
+    root = argv[1]
     out = [
         "Crossings",
         "=========",
         "",
         "The benches below ran once at each crossing of the supply, temperature and passive ranges,",
-        "outside CI, on the schematic blocks with the core as signoff/gazmit.toml simulates it. A",
-        "bench that printed no figures failed at that crossing, and its log says why. Row verdicts",
-        "hold the figure against the limit of the specification.",
+        "outside CI, on the schematic blocks with the core extracted as signoff/gazmit.toml simulates",
+        "it. A bench with no figures failed at that crossing or did not finish, and its run log says",
+        "which. The limits are those of the specification (tuning 3.8 and 4.2 GHz, wake-up 30 ns,",
+        "band power -10 dBm, core on/off 30 dB, phase margin 45 degrees), and the tuning bench also",
+        "fails under a 0.6 V differential amplitude.",
         "",
         f"Generated by tools/crossings_table.py from `make crossings` ({date.today().isoformat()}).",
         "",
@@ -85,16 +99,12 @@ def main(paths):
         "   * - name",
         "     - process, supply, temperature, passives",
     ]
-    for crossing in results:
-        out += [f"   * - {crossing}", f"     - {CROSSINGS[crossing]}"]
+    for crossing, words in CROSSINGS.items():
+        out += [f"   * - {crossing}", f"     - {words}"]
     for bench in FIGURES:
-        out += [""] + table(bench, results)
-    out += ["", "Row verdicts", "------------", ""]
-    for crossing, (_, rows) in results.items():
-        for row, verdict in rows:
-            out.append(f"- {crossing}, {row}: {verdict}")
+        out += [""] + table(root, bench)
     print("\n".join(out))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main(sys.argv)
