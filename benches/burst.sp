@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 
 * VTUNE SEARCH
-* Secant steps on trial runs of 24 ns, with the frequency read over 28 cycles from 16 ns, after
+* Secant steps on trial runs of 24 ns, with the frequency read over 24 cycles from 16 ns, after
 * the carrier has settled within 0.5 % (7 to 12 ns after EN over the corners).
 * The first step takes a typed slope of -2 GHz/V. The trial tolerance is 0.25 %, half the
 * trim window, because the frequency of the full run is read again over the chips.
@@ -49,8 +49,8 @@ while trials < 6
   tran 5p 24n
   let tank = v(xdut.tankp) - v(xdut.tankn)
   meas tran cycle_first when tank=0 rise=1 td=16n
-  meas tran cycle_last when tank=0 rise=29 td=16n
-  let freq = 28/(cycle_last - cycle_first)
+  meas tran cycle_last when tank=0 rise=25 td=16n
+  let freq = 24/(cycle_last - cycle_first)
   let trials = trials + 1
   let value = freq/1e9
   echo trim_vtune_{$&trials}_v = $&tune

@@ -348,4 +348,6 @@ Carrier check past the end of the data-low run
    The clean-clone run voided 9 of the 30 ff_hot carrier samples. At the typed guess the
    carrier is about 3.7 GHz there, and the 15th rising crossing after 20 ns fell past the end
    of the 24 ns run, so the frequency measure found nothing. The check counts 11 cycles now,
-   which ends inside the run for a carrier down to 3.3 GHz.
+   which ends inside the run for a carrier down to 3.3 GHz. The burst's trial had the same
+   fault at the crossing ff, 1.08 V, 85 C with worst-case passives (28 cycles from 16 ns in a
+   24 ns trial) and now counts 24.
