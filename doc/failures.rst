@@ -351,3 +351,10 @@ Carrier check past the end of the data-low run
    which ends inside the run for a carrier down to 3.3 GHz. The burst's trial had the same
    fault at the crossing ff, 1.08 V, 85 C with worst-case passives (28 cycles from 16 ns in a
    24 ns trial) and now counts 24.
+
+Band power window after a late wake-up
+   At the crossing ss, 1.08 V, -20 C with best-case passives the chip ripple let the envelope
+   enter the 1 dB band only at chip 98, and the band power and carrier windows, which started
+   at the wake-up, held 2 ns, so the burst gave no figures (make crossings). Those windows now
+   start no later than chip 60. Read again from the same record, the burst gives 100 chips,
+   -6.25 dBm and a wake-up of 109.7 ns there.

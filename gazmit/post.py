@@ -152,7 +152,7 @@ def burst(args):
         final = float(np.mean(envelope[chip_one + 59:chip_one + CHIPS]))
         wake = float(starts[chip_one + CHIPS - 1] + period - at)
         print(f"burst: {error}, so wake_ns is the end of chip {CHIPS} as a lower bound", file=sys.stderr)
-    band_start = starts[max(woken, chip_one)]
+    band_start = starts[min(max(woken, chip_one), chip_one + 59)]  # never later than chip 60, so a late wake leaves 40 chips
     band_stop = edges[CHIPS - 1] + latency
     power = measure.mean_between(time, table["v(vsup)"] * table["isup"], edges[58] + latency,
                                  edges[CHIPS - 1] + latency)
