@@ -27,18 +27,23 @@ rload rfout 0 50
 
 
 * KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
-.option klu
+* A looser reltol than the configuration's takes about 30 % fewer steps, because the LFSR and
+* divider edges set the step here.
+.option klu reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
 
 * VTUNE SEARCH
-* Secant steps on trial runs of 24 ns, with the frequency read over 24 cycles from 16 ns, after
-* the carrier has settled within 0.5 % (7 to 12 ns after EN over the corners).
-* The first step takes a typed slope of -2 GHz/V. The trial tolerance is 0.25 %, half the
-* trim window, because the frequency of the full run is read again over the chips.
+* Secant steps on trial runs of 20 ns, with the frequency read over 12 cycles from 16 ns, after
+* the carrier has settled within 0.5 % (7 to 12 ns after EN over the corners). 12 cycles end
+* inside the run down to 3.3 GHz.
+* The first guess is the tt trim and the first step takes a typed slope of -2.35 GHz/V, the
+* slope near 4 GHz at the slow corners, so tt needs one trial and the slow corners two.
+* The trial tolerance is 0.25 %, half the trim window, because the frequency of the full run
+* is read again over the chips.
 let target = 4e9
-let tune = 0.65
+let tune = 0.655
 let tune_last = 0
 let freq_last = 0
 let trials = 0
@@ -46,11 +51,11 @@ let converged = 0
 while trials < 6
   alter vtune_in dc = $&tune
   save v(xdut.tankp) v(xdut.tankn)
-  tran 5p 24n
+  tran 5p 20n
   let tank = v(xdut.tankp) - v(xdut.tankn)
   meas tran cycle_first when tank=0 rise=1 td=16n
-  meas tran cycle_last when tank=0 rise=25 td=16n
-  let freq = 24/(cycle_last - cycle_first)
+  meas tran cycle_last when tank=0 rise=13 td=16n
+  let freq = 12/(cycle_last - cycle_first)
   let trials = trials + 1
   let value = freq/1e9
   echo trim_vtune_{$&trials}_v = $&tune
@@ -60,7 +65,7 @@ while trials < 6
     break
   end
   if trials eq 1
-    let slope = -2.0e9
+    let slope = -2.35e9
   else
     let slope = (freq - freq_last)/(tune - tune_last)
   end

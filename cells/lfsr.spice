@@ -82,20 +82,24 @@ xs15 q14 CK RST rstb q15 o15 VDD VSS lfsr_stage_one
 xs15b o14 CK RST rstb q15b o15b VDD VSS lfsr_stage_zero
 
 * OUTPUT DRIVERS
-xda1p da q15 VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; FO3
-xda1n da q15 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; half of xda1p
-xda2p D da VDD VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; 80 fF of quad gates plus wire, 20-80 % edge 68 ps at ss_hot
-xda2n D da VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; half of xda2p
-xdb1p dbb q15b VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; same as da1
-xdb1n dbb q15b VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; half of xdb1p
-xdb2p DB dbb VDD VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as da2
-xdb2n DB dbb VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; half of xdb2p
-* The TSPC output rises one gate later than it falls, so a weak cross-coupled
-* pair holds back the early driver until the late one arrives.
-xxcap dbb da VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; weak against da1 and db1
-xxcan dbb da VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of xxcap
-xxcbp da dbb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same as xca
-xxcbn da dbb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of xxcbp
+* The quad must never see D and DB low together, because the mixer tail then starves and
+* each data edge kicks the driver bias (1.2 dB of chip ripple at ss_hot). The first stage
+* falls fast and rises only after the other side has fallen, and the second stage rises
+* fast and falls slowly, so D and DB cross near 0.97 V.
+xda1p da q15 VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; weaker than xxcbn, so da rises only after dbb falls
+xda1n da q15 VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; overpowers xxcbp, FO3
+xda2p D da VDD VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; 80 fF of quad gates plus wire, 20-80 % rise 84 ps at ss_hot
+xda2n D da VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; slow fall, 170 ps at ss_hot
+xdb1p dbb q15b VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; same as xda1p
+xdb1n dbb q15b VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; same as xda1n
+xdb2p DB dbb VDD VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as xda2p
+xdb2n DB dbb VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; same as xda2n
+* The cross-coupled pair also aligns the two paths, because the TSPC output rises one
+* gate later than it falls.
+xxcap dbb da VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; weak against xdb1n
+xxcan dbb da VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; holds dbb low until da falls
+xxcbp da dbb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same as xxcap
+xxcbn da dbb VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same as xxcan
 
 * WIRES
 cw_rstb rstb VSS 4f  ; wire, 40 um of M2 along the register

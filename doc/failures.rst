@@ -249,14 +249,18 @@ Chip window against the clock-to-data delay
 
 Chip envelope ripple at the slow corners
    On the extracted core the burst at ss_hot and ss_cold gave no wake-up (burst, clean-clone
-   run). RFOUT overshoots at every data transition, to about 200 mV peak against 130 mV in
-   steady state at ss_hot (doc/burst_ss_hot.png), so the chips that start with a transition
-   read about 1.4 dB above the rest and those without one about 1 dB below final, and the 1 dB
-   band that defines the wake-up is never held. At tt the same pattern stays inside 1 dB and
-   the wake-up is 11.7 ns (11.2 ns at ff_hot). The cause is not analysed yet. The D and DB
-   edges at the quad and the step of the mixer's output common mode when the quad switches are
-   the first suspects. The post script now prints the other figures of such a burst and the
-   end of chip 100 as a lower bound of the wake-up. Open, and listed in signoff/pending.
+   run). The chips after a falling D read about 1.2 dB above final and those after a rising D
+   about 1.1 dB below it, so the 1 dB band that defines the wake-up was never held. D and DB
+   crossed near 0.5 V, where at ss_hot neither side of the quad conducts above sources at 0.3
+   to 0.55 V. The mixer tail starved for about 100 ps at each data edge (srcp fell to 58 mV),
+   and because the data edges are locked to the carrier phase, each edge gave the same pulse
+   on one mixer output. Through the single-phase driver that pulse shifted the gate bias of
+   the driver pair for about 1 ns (760 ohm and 1.3 pF). The LFSR output drivers now switch
+   make-before-break. The first stage falls fast and can rise only after the other side has
+   fallen, through the cross-coupled pair, and the second stage rises in 84 ps and falls in
+   170 ps at ss_hot. D and DB cross at 0.96 to 0.99 V, srcp stays above 0.26 V, and the chip
+   envelope holds within 0.5 dB from the first chip (scratch run at ss_hot, 40 ns). The burst
+   then wakes in 14.1 ns at ss_hot and 13.7 ns at ss_cold.
 
 Core layout
 -----------
