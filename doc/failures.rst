@@ -107,6 +107,20 @@ Block currents over the corners
    VDD and at ff, so the reference rises at low supply. A 0.6 um injector made the reference
    fall 37 % at ff_hot, and a 96/1 um follower slowed the start to 27.2 ns at ss_cold.
 
+Block currents at 1.08 V
+   With the reference holding at the slow corners, the blocks still lost current to headroom
+   there (bias bench, ss_hot: VCO -16.4 %, LO buffer -13.0 %, core -15.6 %). A low-supply
+   boost now adds to every output branch a share that flows only at 1.08 V. It is the
+   difference between a copy of the reference current and a PMOS whose gate drive is VDD less
+   the reference gate, so it is nearly off at 1.2 V and above. A 2 um sense PMOS still covered
+   the sink at 1.08 V and added 3 uA to the VCO branch, and a 1 um one gives about 5 uA in the
+   diode. The boost into ILO is kept small, because more lowered the LO common mode and took
+   current from the mixer (4.31 to 4.16 mA at ss_hot). The mixer tail, in triode at 1.08 V,
+   took 4.2 to 4.4 mA for 0 to +60 % on IMIX, so the core current is held through IDRV. The
+   blocks are now within 9 % of tt at ss_hot, ss_cold and ff_hot, and the driver at or above
+   its tt current. The boost settles after the reference, so bias_start rose from 8.8 to
+   15.4 ns at ss_hot.
+
 Reference at ff, 1.32 V, 85 C with worst-case passives (open)
    At this crossing the reference falls to 48.6 uA, with the VCO at -36 % and the core at
    -33 % of tt, and bias_start reads 42.9 ns as a lower bound. The injection and the reference
@@ -183,11 +197,14 @@ Driver replica mirror at 1.08 V
    With ideal references the driver lost 14 % of its current at ss_hot, because the PMOS mirror
    into the NMOS replica had only 0.38 V of Vsd. Doubling it to 60 um gave back 0.2 mA. The
    rest comes from that mirror's Vsd against its diode and from the replica's drain at 0.71 V
-   against 0.54 V at dp, and is open.
+   against 0.54 V at dp. The low-supply boost on IDRV now makes up for it (7.24 mA at ss_hot
+   and 7.28 mA at ss_cold against 7.19 mA at tt, scratch copies of the bias bench).
 
 Mixer tail in triode at ss_hot (open)
    The mixer tail keeps 0.15 V of Vds at ss_hot (0.26 V at tt), so it gives 17 % less current
-   than at tt whatever the reference. A tail twice as wide gave 0.1 mA more.
+   than at tt whatever the reference (4.25 against 5.15 mA). A tail twice as wide gave 0.1 mA
+   more, and 60 % more on IMIX gave 0.2 mA. The core as a whole holds within 6 %, because the
+   driver carries its tt current there.
 
 Enable, divider and LFSR
 ------------------------
