@@ -57,7 +57,8 @@ rload rfout 0 50
 
 
 * KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
-.option klu
+* A looser reltol than the configuration's takes fewer steps.
+.option klu reltol=1e-3
 .control
 save v(en) i(vsup) i(viref_vco) i(viref_lo) i(viref_mix) i(viref_drv) i(visup_vco) i(visup_lo) i(visup_div) i(visup_core)
 tran 5p 45n
