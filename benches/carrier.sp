@@ -1,4 +1,4 @@
-Gazmit carrier: VTUNE checked at 4.00 GHz on the data-low run (24 ns), then the data-high run (33 ns, key off from 24 ns), EN at 1 ns, 10 ps print step
+Gazmit carrier: VTUNE checked at 4.00 GHz on the data-low run (22.5 ns), then the data-high run (30 ns, key off from 22.5 ns), EN at 1 ns, 10 ps print step
 .param dhigh=1
 
 * SUPPLY
@@ -10,7 +10,7 @@ rsup vsup vdd 1
 vctl vctl 0 {vdd}
 ven_in en_in 0 pulse({vdd} 0 1n 100p 100p 1 2)
 xinv_en en en_in vctl 0 sg13g2_inv_1
-vkey_in key_in 0 pulse(0 {vdd} 24n 100p 100p 1 2)  ; key off at 24 ns for the on/off window
+vkey_in key_in 0 pulse(0 {vdd} 22.5n 100p 100p 1 2)  ; key off at 22.5 ns for the on/off window
 xinv_key key key_in vctl 0 sg13g2_inv_1
 vd_in d_in 0 {vdd*(1-dhigh)}
 xinv_d d d_in vctl 0 sg13g2_inv_1
@@ -54,12 +54,12 @@ set wr_singlescale
 set wr_vecnames
 
 * VTUNE CHECK ON THE DATA-LOW RUN
-* One typed first guess, 0.645 V, between the tt and ss_hot trims. The frequency is read in
-* the phasor window, 20 to 24 ns, which starts 5 ns after the key opens at the slowest corner.
-* It counts 11 cycles, so that a guess as low as 3.3 GHz still ends inside the run.
-* Only outside 1 % is a secant step taken (a typed slope of -2 GHz/V for the first), so most
-* samples cost no extra run and a step costs only the short data-low run. Suppression is a
-* ratio of two phasors at one frequency.
+* One typed first guess, 0.645 V, between the tt and ss_hot trims. The frequency is read over
+* 6 cycles from 20 ns, which is 5 ns after the key opens at the slowest corner, so that a guess
+* as low as 2.8 GHz still ends inside the run. Only outside 1 % is a secant step taken, and
+* only the short data-low run is repeated. The typed slope of the first step, -2.4 GHz/V, lands
+* within 0.4 % of 4.00 GHz from the 3.70 GHz of ff_hot and the 4.18 GHz of ss_cold.
+* Suppression is a ratio of two phasors at one frequency.
 alterparam dhigh=0
 reset
 let target = 4e9
@@ -71,18 +71,18 @@ let trimmed = 0
 while runs < 3
   alter vtune_in dc = $&tune
   save v(rfout) v(tankp) v(tankn)
-  tran 10p 24n
+  tran 10p 22.5n
   let tank = v(tankp) - v(tankn)
   meas tran cycle_first when tank=0 rise=1 td=20n
-  meas tran cycle_last when tank=0 rise=12 td=20n
-  let freq = 11/(cycle_last - cycle_first)
+  meas tran cycle_last when tank=0 rise=7 td=20n
+  let freq = 6/(cycle_last - cycle_first)
   let runs = runs + 1
   if abs(freq/target - 1) < 0.01
     let trimmed = 1
     break
   end
   if runs eq 1
-    let slope = -2.0e9
+    let slope = -2.4e9
   else
     let slope = (freq - freq_last)/(tune - tune_last)
   end
@@ -101,20 +101,20 @@ let value = freq/1e9
 echo trim_carrier_ghz = $&value
 wrdata carrier_low.txt v(rfout) v(tankp) v(tankn)
 
-* DATA HIGH, KEY OFF AFTER 24 NS
-* The same stimulus up to 24 ns, so both data runs share the phasor window. reset re-reads
+* DATA HIGH, KEY OFF AFTER 22.5 NS
+* The same stimulus up to 22.5 ns, so both data runs share the phasor window. reset re-reads
 * the deck, so VTUNE is set again.
 alterparam dhigh=1
 reset
 alter vtune_in dc = $&tune
 save v(rfout) v(tankp) v(tankn) v(xcore.sop) v(xcore.mixp)
-tran 10p 33n
+tran 10p 30n
 wrdata carrier_high.txt v(rfout) v(tankp) v(tankn)
 
 * Carrier at the driver input and across the key switch, projected on the tank voltage and
 * its derivative so that no frequency has to be assumed.
 linearize v(xcore.sop) v(xcore.mixp) v(tankp) v(tankn)
-let on = (time ge 20n) and (time le 24n)
+let on = (time ge 20n) and (time le 22.5n)
 let ref = v(tankp) - v(tankn)
 let quad = deriv(ref)
 let a_ref = sqrt(2*mean(on*ref*ref)/mean(on))

@@ -125,12 +125,14 @@ def reference_start(time, current, enable_at, floor, window=0.1e-9, span=0.0, ta
 
 def phasor(time, signal, omega, start, stop):
     """Complex amplitude at omega over [start, stop], by trapezoidal integration."""
-    keep = (time >= start) & (time <= stop)
-    t = time[keep]
-    if t.size < 16:
+    keep = (time > start) & (time < stop)
+    if np.count_nonzero(keep) < 14:
         raise MeasureError("phasor window holds too few points")
-    integrand = signal[keep] * np.exp(-1j * omega * t)
-    return 2 * np.trapezoid(integrand, t) / (t[-1] - t[0])
+    # The ends are interpolated onto start and stop. A window cut at the nearest samples keeps a
+    # fraction of a cycle that differs between two runs and reads as carrier leak.
+    t = np.concatenate([[start], time[keep], [stop]])
+    integrand = np.interp(t, time, signal) * np.exp(-1j * omega * t)
+    return 2 * np.trapezoid(integrand, t) / (stop - start)
 
 
 def relative_phasor(time, signal, reference, start, stop):

@@ -250,8 +250,8 @@ def main(argv=None):
     parser.add_argument("--enable-ns", type=float, help="enable edge, where the record has no v(en)")
     parser.add_argument("--design-ua", type=float, default=100.0, help="bias: design reference current")
     parser.add_argument("--floor-v", type=float, default=0.6, help="tuning: least differential peak amplitude")
-    parser.add_argument("--window-ns", type=float, nargs=2, default=(20.0, 24.0), help="carrier: data window")
-    parser.add_argument("--off-window-ns", type=float, nargs=2, default=(29.0, 33.0),
+    parser.add_argument("--window-ns", type=float, nargs=2, default=(20.0, 22.5), help="carrier: data window")
+    parser.add_argument("--off-window-ns", type=float, nargs=2, default=(27.5, 30.0),
                         help="carrier: key-off window of the data-high record")
     args = parser.parse_args(argv)
     try:
