@@ -1,4 +1,4 @@
-Gazmit burst: VTUNE trimmed to 4.00 GHz, then the whole transmitter from enable, 125 ns at a 5 ps print step
+Gazmit burst: VTUNE trimmed to 4.00 GHz, then the whole transmitter from enable, 125 ns at a 10 ps print step
 .include cells/transmitter.spice
 
 * SUPPLY
@@ -28,8 +28,9 @@ rload rfout 0 50
 
 * KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
 * A looser reltol than the configuration's takes about 30 % fewer steps, because the LFSR and
-* divider edges set the step here.
-.option klu reltol=1e-3
+* divider edges set the step here. At a 10 ps step the trapezoidal rule reads the carrier as
+* gear does at 5 ps (0.43 against 0.45 % below a 2 ps gear run) in 43 % less CPU.
+.option klu reltol=1e-3 method=trap
 .control
 set wr_singlescale
 set wr_vecnames
@@ -51,7 +52,7 @@ let converged = 0
 while trials < 6
   alter vtune_in dc = $&tune
   save v(xdut.tankp) v(xdut.tankn)
-  tran 5p 20n
+  tran 10p 20n
   let tank = v(xdut.tankp) - v(xdut.tankn)
   meas tran cycle_first when tank=0 rise=1 td=16n
   meas tran cycle_last when tank=0 rise=13 td=16n
@@ -90,7 +91,7 @@ echo trim_trials = $&trials
 * BURST
 alter vtune_in dc = $&tune
 save v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) v(xdut.keyon) i(vsup) v(vsup)
-tran 5p 125n
+tran 10p 125n
 let isup = -i(vsup)
 wrdata burst.txt v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) isup v(vsup) v(xdut.keyon)
 .endc

@@ -37,6 +37,10 @@ cw_lon lon 0 6f
 cw_d d 0 10f  ; data to the mixer quad, 80 um of M3
 cw_db db 0 10f
 
+* THERMOMETER
+* Reads the deck's temperature for the first VTUNE guess. It touches no cell.
+bthermometer thermometer 0 v=temper
+
 * OUTPUT LOAD
 xpad rfout bondpad
 cpad rfout 0 0.2p  ; pad capacitance, the kit's bondpad model is empty
@@ -47,23 +51,46 @@ rload rfout 0 50
 * A looser reltol halves the 124 runs of this bench. On the worst tt sample it moved the
 * suppression by 0.2 dB (39.34 against 39.17 dB at 1e-4). KLU takes each step of the
 * extracted core in about half the time of the default solver.
-.option reltol=1e-3 klu
+* The trapezoidal rule reads the tank 0.4 % below a 2 ps gear run at this step, where gear
+* reads it 1.5 % below and damps the swing by 2 %, and it takes 12 % fewer steps.
+.option reltol=1e-3 klu method=trap
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* VTUNE CHECK ON THE DATA-LOW RUN
-* One typed first guess, 0.645 V, between the tt and ss_hot trims. The frequency is read over
-* 6 cycles from 20 ns, which is 5 ns after the key opens at the slowest corner, so that a guess
-* as low as 2.8 GHz still ends inside the run. Only outside 1 % is a secant step taken, and
-* only the short data-low run is repeated. The typed slope of the first step, -2.4 GHz/V, lands
-* within 0.4 % of 4.00 GHz from the 3.70 GHz of ff_hot and the 4.18 GHz of ss_cold.
-* Suppression is a ratio of two phasors at one frequency.
+* FIRST GUESS
+* Typed from the nominal trims of the four corners and picked by the supply and temperature
+* that the deck runs at, so that a mismatch sample needs no second run. One guess for all
+* corners cost a second run at three of them, 40 % more CPU there. Elsewhere the tt guess
+* stands and the secant steps below take over.
 alterparam dhigh=0
 reset
+* The guess is kept as a variable, because destroy drops the vectors of the op plot.
+op
+let corner_vdd = v(vsup)
+let corner_temp = v(thermometer)
+set guess = 0.656
+if corner_vdd < 1.14
+  if corner_temp > 30
+    set guess = 0.687
+  else
+    set guess = 0.749
+  end
+end
+if corner_vdd > 1.26
+  set guess = 0.542
+end
+destroy all
+
+* VTUNE CHECK ON THE DATA-LOW RUN
+* The frequency is read over 6 cycles from 20 ns, which is 5 ns after the key opens at the
+* slowest corner, so that a guess as low as 2.8 GHz still ends inside the run. Only outside
+* 1 % is a secant step taken, and only the short data-low run is repeated. The typed slope of
+* the first step, -2.4 GHz/V, lands within 0.4 % of 4.00 GHz from 3.70 or 4.18 GHz.
+* Suppression is a ratio of two phasors at one frequency.
 let target = 4e9
-let tune = 0.645
+let tune = $guess
 let tune_last = 0
 let freq_last = 0
 let runs = 0

@@ -41,8 +41,9 @@ rload rfout 0 50
 
 
 * KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
-* A looser reltol than the configuration's takes fewer steps.
-.option klu reltol=1e-3
+* A looser reltol than the configuration's takes fewer steps. At a 5 ps step the trapezoidal
+* rule reads the tank within 0.05 % of a 2 ps gear run, where gear at 5 ps reads 0.3 % low.
+.option klu reltol=1e-3 method=trap
 .control
 * The print step is also the largest time step. At tt 5 ps reads the frequency 0.3 to 0.5 %
 * low against 2 ps, about as 10 ps does, and both tuning rows keep more than 250 MHz of margin
