@@ -51,8 +51,10 @@ rload rfout 0 50
 * A looser reltol halves the 124 runs of this bench. On the worst tt sample it moved the
 * suppression by 0.2 dB (39.34 against 39.17 dB at 1e-4). KLU takes each step of the
 * extracted core in about half the time of the default solver.
-* The trapezoidal rule reads the tank 0.4 % below a 2 ps gear run at this step, where gear
-* reads it 1.5 % below and damps the swing by 2 %, and it takes 12 % fewer steps.
+* The trapezoidal rule with the internal step held to 14 ps reads the tank 0.9 % below a 2 ps
+* gear run and its amplitude within 0.2 %, in about 60 % of the CPU of gear at 10 ps, which
+* read the tank 1.5 % below and damped the swing by 2 %. Suppression is a ratio of two
+* phasors at one frequency, and the check below holds the frequency as these numerics read it.
 .option reltol=1e-3 klu method=trap
 
 .control
@@ -70,16 +72,16 @@ reset
 op
 let corner_vdd = v(vsup)
 let corner_temp = v(thermometer)
-set guess = 0.656
+set guess = 0.649
 if corner_vdd < 1.14
   if corner_temp > 30
-    set guess = 0.687
+    set guess = 0.680
   else
-    set guess = 0.749
+    set guess = 0.742
   end
 end
 if corner_vdd > 1.26
-  set guess = 0.542
+  set guess = 0.535
 end
 destroy all
 
@@ -98,7 +100,7 @@ let trimmed = 0
 while runs < 3
   alter vtune_in dc = $&tune
   save v(rfout) v(tankp) v(tankn)
-  tran 10p 22.5n
+  tran 10p 22.5n 0 14p
   let tank = v(tankp) - v(tankn)
   meas tran cycle_first when tank=0 rise=1 td=20n
   meas tran cycle_last when tank=0 rise=7 td=20n
@@ -135,7 +137,7 @@ alterparam dhigh=1
 reset
 alter vtune_in dc = $&tune
 save v(rfout) v(tankp) v(tankn) v(xcore.sop) v(xcore.mixp)
-tran 10p 30n
+tran 10p 30n 0 14p
 wrdata carrier_high.txt v(rfout) v(tankp) v(tankn)
 
 * Carrier at the driver input and across the key switch, projected on the tank voltage and

@@ -100,6 +100,14 @@ Loop gain under 0 dB at ss_cold
    mirror in triode. The mirror into the reference is now half the width of the diode, so the
    reference NMOS runs at 3 uA/um and core sits at 0.864 V. The margin is 86 to 118 degrees.
 
+Loop gain at ss, 1.08 V, -20 C with best-case passives (open)
+   At this crossing the stability bench finds a loop gain of -27.6 to -9.2 dB, never 0 dB,
+   so it gives no phase margin (make crossings). The reference there is 157 uA and starts in
+   19.1 ns, and the blocks hold within 12 % of tt. The DC loop gain is only 9 to 10 dB at
+   ss_cold and at ss, 85 C with best-case passives, so at the lower resistance the mirror
+   into the reference is likely short of headroom again, as in the entry above. Not yet
+   confirmed. Listed in signoff/pending.
+
 Block currents over the corners
    With the real blocks as loads the first cell gave -21 % at ss and +16 % at ff_hot, because
    the reference fell 8 % at ss and the blocks' mirrors follow VDD. A weak PMOS (0.3/1 um)
@@ -121,11 +129,22 @@ Block currents at 1.08 V
    its tt current. The boost settles after the reference, so bias_start rose from 8.8 to
    15.4 ns at ss_hot.
 
-Reference at ff, 1.32 V, 85 C with worst-case passives (open)
-   At this crossing the reference falls to 48.6 uA, with the VCO at -36 % and the core at
-   -33 % of tt, and bias_start reads 42.9 ns as a lower bound. The injection and the reference
-   NMOS in weak inversion give the loop too much gain there. Without the injection it still
-   falls to 73.8 uA. Listed in signoff/pending.
+Reference at ff with worst-case passives (open)
+   At ff, 1.32 V, 85 C with worst-case passives the reference falls to 48.6 uA, with the VCO
+   at -36 % and the core at -34 % of tt, and bias_start reads 42.9 ns as a lower bound. At ff,
+   1.08 V, 85 C it falls to 62.6 uA (core -31 %) and at ff, 1.08 V, -20 C to 77.0 uA (core
+   -23 %), all with worst-case passives. At ff and hot ref_gate sits at only 0.23 to 0.27 V,
+   so a 22 % resistor step from best to worst case costs 35 % of current, and the injection
+   adds to it at 1.32 V. The sign-off corners pass because ff comes with best-case and ss with
+   worst-case passives. Every resistor of the kit moves the same way between its corners
+   (rppd about 10 %, rsil 14 %, rhigh 25 %), so a second resistor type can only cancel the
+   spread through its temperature coefficient. In DC operating points of the bias bench's
+   netlist, an rhigh injection cancelled most of the resistor spread (ratio 0.90 between the
+   two ff, 1.08 V, 85 C crossings) but left ff_hot at -44 %, because rhigh's -2300 ppm/K
+   raises it hot. A share in rhigh of the main resistor gave ff_hot -3 % but 1.08 V, 85 C
+   worst-case passives -34 % and ss, 85 C best-case passives +30 %. A PMOS in series with
+   rhigh left ff_hot_wcs at -43 to -45 %. A fix needs a different reference, with a higher
+   reference voltage that keeps the follower's headroom at 1.08 V. Listed in signoff/pending.
 
 Vds-matched LO mirror
    A replica that matched the LO tail's Vds gave 2.69 mA at tt and 3.07 mA at ss_cold, because
@@ -355,7 +374,59 @@ CPU time of the carrier bench on the extracted core
    (tools/merge_fingers.py), the transient benches use KLU, the VTUNE check runs on the shorter
    data-low run, and the phasor windows are 4 ns long. A 20 ps print step moved the
    carrier by 0.7 % and the nominal suppression by 4 dB and saved no time, and the trapezoidal
-   method moved the carrier by 1.1 %, so both were dropped (carrier bench, tt, one run each).
+   method moved the carrier by 1.1 %, so both were dropped at the time (carrier bench, tt, one
+   run each). The next entry shows that the trapezoidal carrier was the closer one.
+
+Integration method and step
+   Against a 2 ps gear run of the carrier bench's data-low run at tt (4.0415 GHz, 133.0 mV
+   RMS at RFOUT, 0.847 V tank peak), gear at the bench's 10 ps read the carrier 1.5 % low,
+   the tank 1.8 % low and RFOUT 3 % high, so the old 1 % VTUNE check held a carrier that was
+   really about 4.06 GHz. The trapezoidal rule at 10 ps read 0.4 % low with the amplitudes
+   within 0.5 %, in 12 % less CPU, and at 5 ps 0.04 % low. In the burst's whole transmitter
+   (ss_hot, VTUNE 0.683 V) gear at 5 ps read 0.45 % low and the trapezoidal rule at 10 ps
+   0.43 % low in 43 % less CPU, because the LFSR and divider edges set the step there and
+   gear rejected more steps. At VTUNE 1.0 V gear at 5 ps damped the tank amplitude by 6 %
+   (0.738 against 0.786 V, tuning bench, ss_cold). The carrier, burst, tuning and sleep
+   benches now use the trapezoidal rule, the burst at 10 ps and the tuning bench at 5 ps.
+   The carrier bench holds its internal step to 14 ps, where the carrier reads 0.9 % low and
+   the amplitudes stay within 0.2 %, because it runs 124 times in CI. At ss_cold that took a
+   sample from 68 to 48 CPU-seconds, and the nominal run and four samples moved by -3.4 to
+   +3.0 dB of suppression, the worst of them (32.7 dB) by +0.1 dB.
+   Burst figures at ss_hot moved by 0.02 dB of band power and 1 ps of wake-up.
+
+Carrier in one run
+   One run with the data switched from low to high after the first window would have shared
+   the 20 ns of wake-up between the two data states. It moved the suppression by 1 to 18 dB
+   against the two-run bench on the same samples (tt, nominal and three samples). The gain
+   is still rising by about 0.8 % between 18 and 35 ns, the two data states settle at
+   different rates, and a data edge kicks the RFOUT baseline by -63 and then +83 mV and
+   leaves the gain 0.1 to 0.4 % off for more than 10 ns. With both data states held to 50 ns
+   the nominal tt suppression reads 53 to 57 dB in windows from 18 to 23.5 ns and settles at
+   63.6 dB after about 37 ns, so the bench's figure is a conservative reading of the leak
+   during the wake-up. The bench keeps two runs, of 22.5 and 30 ns, with the window at 20 to
+   22.5 ns and the key-off window at 27.5 to 30 ns. ngspice's stop and resume kept their
+   breakpoint into the next run in batch mode, so a run could not be checked and abandoned
+   at 20 ns.
+
+Phasor over part of a cycle
+   The phasor sums ended at the nearest samples, so each run kept a different fraction of a
+   carrier cycle, which read as about 6e-4 of spurious leak. In the tt steady state that
+   method gave 59.9 dB against 63.6 dB. The window ends are now interpolated onto exact
+   carrier crossings.
+
+Where the VTUNE trim lands
+   At ss_cold a 15 mV shift of the trimmed VTUNE, well inside the 1 % check, moved single
+   mismatch samples by up to 7 dB of suppression (44.5 against 49.9 dB). The figure reads
+   the wake-up drift of two data states, so the worst of 30 samples, not one sample, is the
+   figure to compare between bench versions.
+
+First VTUNE guess of the carrier bench
+   With one typed guess (0.645 V) every sample at ss_hot, ss_cold and ff_hot needed a second
+   data-low run, about 40 % more CPU there. The deck now reads its supply and temperature in
+   an operating point, through a thermometer source that touches no cell, and starts from the
+   nominal trim of that corner (0.649, 0.680, 0.742 and 0.535 V at tt, ss_hot, ss_cold and
+   ff_hot), so a mismatch sample needs one run. Elsewhere the tt guess and the secant steps
+   stand.
 
 Carrier bench from the enabled operating point
    Starting each carrier run from the enabled operating point, with the tank charged across
@@ -368,8 +439,9 @@ Carrier bench from the enabled operating point
 Carrier check past the end of the data-low run
    The clean-clone run voided 9 of the 30 ff_hot carrier samples. At the typed guess the
    carrier is about 3.7 GHz there, and the 15th rising crossing after 20 ns fell past the end
-   of the 24 ns run, so the frequency measure found nothing. The check counts 11 cycles now,
-   which ends inside the run for a carrier down to 3.3 GHz. The burst's trial had the same
+   of the 24 ns run, so the frequency measure found nothing. The check counted 11 cycles
+   after that, and counts 6 in the 22.5 ns run now, which ends inside the run for a carrier
+   down to 2.8 GHz. The burst's trial had the same
    fault at the crossing ff, 1.08 V, 85 C with worst-case passives (28 cycles from 16 ns in a
    24 ns trial) and now counts 24.
 
