@@ -42,7 +42,8 @@ rload rfout 0 50
 
 * KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
 * A looser reltol than the configuration's takes fewer steps. At a 5 ps step the trapezoidal
-* rule reads the tank within 0.05 % of a 2 ps gear run, where gear at 5 ps reads 0.3 % low.
+* rule read the tank within 0.04 % of a 2 ps gear run (carrier bench, tt), and gear at 5 ps
+* read it 0.3 to 0.45 % low and damped it by up to 6 %.
 .option klu reltol=1e-3 method=trap
 .control
 * The print step is also the largest time step. At tt 5 ps reads the frequency 0.3 to 0.5 %

@@ -50,9 +50,11 @@ test, and "open" a case that is not closed.
      - A constant-gm reference runs the tails at 0.56 to 1.7 times typical over the corners.
      - high
      - A VGS/R reference whose threshold and rppd move together over the corners, with a weak
-       PMOS injection that raises it at low supply (DR16). With the real blocks as loads the
-       bias bench gives the VCO -15.0 to -5.2 %, the LO buffer -14.2 to -6.3 % and the core
-       -17.2 to -3.0 % of tt over the corners.
+       PMOS injection that raises it at low supply and a low-supply boost on every output
+       branch (DR16). With the real blocks as loads the bias bench gives the VCO -8.1 to
+       -5.8 %, the LO buffer -8.5 to +2.9 % and the core -6.0 to -3.7 % of tt over the
+       corners. At ff with worst-case passives the reference falls 22 to 40 % (open, see the
+       crossings).
      - bias bench prints each tail current at every corner; row band_power
    * - DR6
      - The mixer-to-driver path loses 4 to 12 dB, and a DC-coupled driver tail has no
@@ -113,13 +115,15 @@ test, and "open" a case that is not closed.
    * - DR13
      - At a 10 ps print step a 4 GHz carrier reads 0.5 % low.
      - medium
-     - Frequencies are read at a 2 ps step, and every deck states its step. Both tuning rows
-       keep more than 100 MHz of margin at every corner.
-     - tuning bench, once at 2 ps and once at 10 ps at tt: 10 ps read 0.36 to 0.54 % low over
-       VTUNE 0.2 to 1.0 V (4.552 against 4.573 GHz at 0.2 V, 3.470 against 3.489 GHz at 1.0 V).
-       The sign-off run uses 5 ps, which read 4.550 and 3.477 GHz, so the tuning rows keep more
-       than 250 MHz of margin instead. The burst trims at 5 ps and the carrier bench checks at
-       10 ps, so their 4.00 GHz is read 0.3 to 0.5 % low against 2 ps, inside the 0.5 % trim
+     - Every deck states its step and integration method. The tuning bench reads frequencies
+       with the trapezoidal rule at 5 ps, which read the carrier bench's tank at tt within
+       0.04 % of a 2 ps gear run. The burst reads
+       its carrier 0.43 % low (trapezoidal, 10 ps) and the carrier bench 0.9 % low
+       (trapezoidal, internal step held to 14 ps), which the trim and the check hold as read.
+     - tuning bench, once at 2 ps and once at 10 ps at tt with gear: 10 ps read 0.36 to 0.54 %
+       low over VTUNE 0.2 to 1.0 V. Against a 2 ps gear run of the carrier bench at tt, gear at
+       10 ps read 1.5 % low, and of the burst's trial at ss_hot, gear at 5 ps read 0.45 % low
+       (see the design failures, integration method and step)
    * - R1
      - With KEY high the output carries an unspread tone at full amplitude until the divider
        is released, and the wake-up row can pass before the spread output starts.
@@ -140,10 +144,10 @@ test, and "open" a case that is not closed.
      - Every burst and carrier figure was taken at 3.69 to 3.78 GHz (VTUNE 0.6 V), off the
        4.00 GHz carrier.
      - high
-     - The burst bench trims VTUNE to 4.00 GHz within 0.25 % by secant steps on 32 ns trial
+     - The burst bench trims VTUNE to 4.00 GHz within 0.25 % by secant steps on 20 ns trial
        runs, and its post script fails a burst whose carrier over the chips is outside 0.5 %.
-       The carrier bench starts from one typed guess (0.645 V) and steps only outside 1 %. Both
-       print vtune_v and the carrier. The re-shaped tuning curve (DR22) puts 4.00 GHz at about
+       The carrier bench starts from a typed guess for its corner and steps only outside 1 %.
+       Both print vtune_v and the carrier. The re-shaped tuning curve (DR22) puts 4.00 GHz at about
        0.56 to 0.75 V over the corners.
      - ``tests/test_burst.py`` and ``tests/test_carrier.py`` (an off-carrier burst or carrier
        record fails); burst and carrier benches at every corner; crossings
@@ -151,9 +155,10 @@ test, and "open" a case that is not closed.
      - Band power was short at ss_hot (-11.1 dBm) and at two crossings.
      - high
      - Carrier at 4.00 GHz, a current-reuse driver (DR20, DR21) and a reference that holds the
-       tails closer over the corners (DR16). On the extracted core band power is -5.8, -8.8,
-       -6.6 and -8.2 dBm at tt, ss_hot, ss_cold and ff_hot (burst bench, clean-clone run),
-       inside the -9 dBm target at every corner.
+       tails closer over the corners (DR16). Band power on the extracted core is in the
+       README's results table, inside the -9 dBm target at every corner. At ff, 1.32 V, 85 C
+       with worst-case passives the reference falls and band power misses (open, see the
+       crossings).
      - row band_power at every corner on the extracted core; the crossings run
    * - DR16
      - The bias bench measured copies of the mirrors that differ from the blocks, and the
@@ -161,10 +166,13 @@ test, and "open" a case that is not closed.
      - high
      - The bias bench loads the reference with the built vco, lo_buffer, divider and core and
        prints every block's reference and supply current. A weak PMOS injection into the
-       reference's resistor raises the reference at low supply, against the blocks' mirrors.
-       The core and the VCO still lose 17 % and 15 % at ss_hot, from the headroom of the mixer
-       tail, the driver's replica mirror and the VCO tail.
-     - bias bench at every corner; open for the core and the VCO at ss_hot
+       reference's resistor raises the reference at low supply, and a boost that flows only at
+       1.08 V adds to every output branch what the blocks' mirrors lose to headroom there. The
+       blocks hold within 9 % of tt at the four corners, and the driver at its tt current at
+       the slow corners. The mixer tail alone, in triode at 1.08 V, still gives 17 % less at
+       ss_hot, and the driver makes it up in the core's current.
+     - bias bench at every corner; open for the mixer tail alone and for ff with
+       worst-case passives
    * - DR17
      - The reference is a feedback loop with no stability shown.
      - medium
@@ -212,16 +220,16 @@ test, and "open" a case that is not closed.
    * - DR23
      - A VTUNE search in every carrier sample breaks the CPU budget.
      - medium
-     - One typed guess (0.645 V) and a secant step only outside 1 %, taken on the data-low
-       run, the shorter of the two. Measured on the first clean-clone run, a carrier sample
-       still cost 200 to 360 CPU-seconds, so more cuts followed. The extracted core is
-       simulated with its fingers merged into the schematic's devices (Magic gives 273
+     - A typed guess for each corner, picked by the deck's supply and temperature, and a secant
+       step only outside 1 %, taken on the data-low run, the shorter of the two. The extracted
+       core is simulated with its fingers merged into the schematic's devices (Magic gives 273
        transistors for 48), with every extracted capacitor kept, and the transient benches use
-       KLU. EN rises at 1 ns and the phasors are read over 4 ns at 20 to 24 ns, 5 ns after the
-       key opens at the slowest corner (key off at 24 ns, key-off phasor at 29 to 33 ns). A start from the enabled
-       operating point, which would have dropped the wake-up from every sample, was tried and
-       dropped, because that operating point did not converge at ss_cold. .ci/run prints its
-       wall and CPU time.
+       KLU and the trapezoidal rule (the carrier with its step held to 14 ps). EN rises at
+       1 ns and the phasors are read over 2.5 ns at 20 to 22.5 ns, 5 ns after the key opens at
+       the slowest corner (key off at 22.5 ns, key-off phasor at 27.5 to 30 ns). A sample costs
+       about 48 CPU-seconds at ss_cold. A start from the enabled operating point and a single
+       run with the data switched between the windows were tried and dropped (see the design
+       failures). .ci/run prints its wall and CPU time.
      - CPU time printed by .ci/run
    * - DR24
      - A loop inside the extracted core, or a break made in a copy, cannot be shown stable.
