@@ -89,9 +89,16 @@ final chips.
   core alone the reuse gave only 0.6 to 0.8 dB, because the PMOS gates load a network that is
   already set by capacitance.
 - The bias is a Vgs/R reference with a follower and a PMOS mirror. A weak PMOS injection into
-  its resistor raises it at low supply, against the blocks' mirrors, and its loop shows 86 to
-  118 degrees of phase margin. The core and the VCO still lose 17 % and 15 % of their tt
-  current at ss_hot, from their own headroom.
+  its resistor raises it at low supply, and a boost that flows only at 1.08 V adds to each
+  output branch what the blocks' mirrors lose to headroom there, so the VCO, LO buffer and
+  core hold within 9 % of tt at the four corners. The mixer tail alone, in triode at 1.08 V,
+  still gives 17 % less at ss_hot, and the driver makes it up. At ff with worst-case
+  passives the reference falls by 22 to 40 % (see `doc/crossings.rst`).
+- The LFSR's D and DB drivers switch make-before-break and cross near 0.97 V, so the quad
+  never sees both data inputs low. Crossing at mid-supply, they starved the mixer tail at
+  each data edge and left a 1.2 dB chip ripple at the slow corners.
+- The transient benches use the trapezoidal rule, which reads the 4 GHz tank closer to a
+  2 ps reference than gear at the same step and takes fewer steps through the LFSR's edges.
 - The divider's first divide-by-2 is a CML master-slave pair AC coupled to the tank, followed
   by a CML-to-CMOS converter and one TSPC stage.
 - KEYON is KEY gated by the divider's release (11 to 14 ns after EN), so every burst starts
