@@ -69,10 +69,11 @@ VTUNE kicked at enable (open)
    remaining frequency error away from the 4.00 GHz point. A VTUNE capacitor on chip only made
    the recovery slower.
 
-VCO amplitude at ff, 1.08 V, 85 C with worst-case passives (open)
-   At VTUNE 1.0 V the differential peak is 0.537 V against the 0.6 V floor of the tuning bench
-   (0.547 V before the re-shape), because the VCO draws 1.85 mA there, 20 % under tt. The
-   reference at worst-case rppd is the cause. Listed in signoff/pending.
+VCO amplitude at ff with worst-case passives (open)
+   At VTUNE 1.0 V the differential peak is 0.489 V at ff, 1.08 V, 85 C and 0.454 V at ff,
+   1.32 V, 85 C, both with worst-case passives, against the 0.6 V floor of the tuning bench
+   (make crossings). The VCO draws 1.69 and 1.55 mA there, 31 and 36 % under tt. The reference
+   at worst-case rppd is the cause (see the bias reference below). Listed in signoff/pending.
 
 Varactor bench without the supply
    signoff refused the varactor bench, whose deck never used {vdd}. The accumulation-biased

@@ -22,7 +22,7 @@ CROSSINGS = {
 
 FIGURES = {
     "tuning": ["f_high_ghz", "f_low_ghz", "f_vtune04_ghz", "f_vtune08_ghz", "start_ns", "amplitude_high_v"],
-    "bias": ["start_ns", "reference_ua"],
+    "bias": ["start_ns", "reference_ua", "i_vco_ma", "i_lo_ma", "i_core_ma"],
     "stability": ["bias_phase_margin_deg"],
     "logic": ["chips_matched", "db_errors"],
     "burst": ["vtune_v", "chips_matched", "wake_ns", "band_power_dbm", "power_mw", "f_settle_ns"],
