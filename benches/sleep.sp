@@ -27,7 +27,7 @@ rload rfout 0 50
 
 * KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
 * The trapezoidal rule takes fewer steps through the 20 ns of running.
-.option klu method=trap
+.option klu method=trap reltol=1e-3
 .control
 save v(en) i(vsup)
 tran 1n 4.022u

@@ -415,6 +415,19 @@ Phasor over part of a cycle
    method gave 59.9 dB against 63.6 dB. The window ends are now interpolated onto exact
    carrier crossings.
 
+Phasors from the solver's own points
+   The clean-clone run with the trapezoidal carrier bench voided 5 of the 120 carrier samples
+   (ss_hot and ff_hot), because the VCO envelope differed by 0.06 to 0.15 dB between the two
+   data runs against the 0.05 dB check. The envelope was a mean of the squared samples, and
+   with the step held to 14 ps the solver's points fell at different carrier phases in the two
+   runs. The fundamental of the same records differed by 0.007 dB or less. The phasors had the
+   same weakness. On records whose steps follow the carrier phase by 1 ps either way, the
+   sample mean read one VCO 0.4 dB apart and the trapezoidal sum over the points moved the
+   suppression by 0.8 dB. The phasors are now taken on a 1 ps grid that cubic interpolation
+   fills from the solver's points, and the envelope is the RMS of the fundamental. Read again
+   from the records of that run, the voided samples give 39.3 to 47.8 dB and the others move
+   by 0.14 dB or less.
+
 Where the VTUNE trim lands
    At ss_cold a 15 mV shift of the trimmed VTUNE, well inside the 1 % check, moved single
    mismatch samples by up to 7 dB of suppression (44.5 against 49.9 dB). The figure reads

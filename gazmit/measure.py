@@ -1,7 +1,7 @@
 """Figures of the benches, computed from their records."""
 import numpy as np
 
-from .waveform import MeasureError, uniform
+from .waveform import MeasureError, cubic, uniform
 
 LOAD_OHM = 50.0
 
@@ -123,15 +123,17 @@ def reference_start(time, current, enable_at, floor, window=0.1e-9, span=0.0, ta
 
 # CARRIER PHASORS
 
-def phasor(time, signal, omega, start, stop):
-    """Complex amplitude at omega over [start, stop], by trapezoidal integration."""
+def phasor(time, signal, omega, start, stop, step=1e-12):
+    """Complex amplitude at omega over [start, stop], on a fine even grid."""
     keep = (time > start) & (time < stop)
     if np.count_nonzero(keep) < 14:
         raise MeasureError("phasor window holds too few points")
-    # The ends are interpolated onto start and stop. A window cut at the nearest samples keeps a
-    # fraction of a cycle that differs between two runs and reads as carrier leak.
-    t = np.concatenate([[start], time[keep], [stop]])
-    integrand = np.interp(t, time, signal) * np.exp(-1j * omega * t)
+    # The record is interpolated by cubics onto an even grid from start to stop. Summing the
+    # solver's own points weights the crests or the zero crossings wherever its steps fall, which
+    # differs between two runs and reads as carrier leak, and a window cut at the nearest samples
+    # keeps a fraction of a cycle.
+    t = np.linspace(start, stop, max(int(round((stop - start) / step)), 64) + 1)
+    integrand = cubic(time, signal, t) * np.exp(-1j * omega * t)
     return 2 * np.trapezoid(integrand, t) / (stop - start)
 
 
@@ -145,7 +147,9 @@ def relative_phasor(time, signal, reference, start, stop):
     reference_phasor = phasor(time, reference, omega, edges[0], edges[-1])
     if abs(reference_phasor) == 0:
         raise MeasureError("the reference oscillator is flat")
-    envelope = np.sqrt(np.mean(reference[(time >= edges[0]) & (time <= edges[-1])] ** 2))
+    # The envelope is the RMS of the reference's fundamental. A mean of the squared samples leans
+    # toward wherever the solver took short steps, and read one VCO 0.15 dB apart in two runs.
+    envelope = abs(reference_phasor) / np.sqrt(2)
     return phasor(time, signal, omega, edges[0], edges[-1]) / reference_phasor, envelope, omega
 
 

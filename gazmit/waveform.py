@@ -58,3 +58,20 @@ def uniform(time, values, step):
     """Resamples a record on a uniform grid, as FFTs and correlations need."""
     grid = np.arange(time[0], time[-1], step)
     return grid, np.interp(grid, time, values)
+
+
+def cubic(time, values, points):
+    """Cubic Hermite interpolation, with slopes from three-point differences on uneven steps."""
+    step = np.diff(time)
+    if np.any(step <= 0):
+        raise MeasureError("repeated time points")
+    slope = np.diff(values) / step
+    tangent = np.empty_like(values)
+    tangent[1:-1] = (step[:-1] * slope[1:] + step[1:] * slope[:-1]) / (step[:-1] + step[1:])
+    tangent[0], tangent[-1] = slope[0], slope[-1]
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+    h = step[index]
+    u = (points - time[index]) / h
+    return ((2 * u ** 3 - 3 * u ** 2 + 1) * values[index] + (u ** 3 - 2 * u ** 2 + u) * h * tangent[index]
+            + (-2 * u ** 3 + 3 * u ** 2) * values[index + 1] + (u ** 3 - u ** 2) * h * tangent[index + 1])
+

@@ -107,6 +107,25 @@ def test_vco_envelope_within_the_limit_passes():
     assert figures(low_options={"vco_db": 0.03})[0] == pytest.approx(30, abs=0.05)
 
 
+def resampled(record_, step_of_phase):
+    """The record on the time points of a solver whose step follows the carrier phase."""
+    time, rfout, vco = record_
+    points = [0.0]
+    while points[-1] < TIME[-1]:
+        points.append(points[-1] + step_of_phase(2 * np.pi * 4e9 * points[-1]))
+    points = np.array(points[:-1])
+    return points, np.interp(points, time, rfout), np.interp(points, time, vco)
+
+
+def test_vco_envelope_on_uneven_time_points_passes():
+    # Steps of 9.5 to 11.5 ps, short near the crests in one run and near the zero crossings in
+    # the other. A mean of the squared samples reads the same VCO 0.4 dB apart.
+    high = resampled(record(+1), lambda phase: 10.5e-12 - 1e-12 * np.cos(2 * phase))
+    low = resampled(record(-1), lambda phase: 10.5e-12 + 1e-12 * np.cos(2 * phase))
+    suppression, _ = measure.carrier_figures(high, low, *WINDOW, *OFF_WINDOW)
+    assert suppression == pytest.approx(30, abs=0.1)
+
+
 def test_vco_ramp_in_one_run_only_fails():
     with pytest.raises(MeasureError, match="envelope differs"):
         figures(low_options={"vco_ramp_db": 1.0})
