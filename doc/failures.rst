@@ -425,8 +425,8 @@ Phasors from the solver's own points
    sample mean read one VCO 0.4 dB apart and the trapezoidal sum over the points moved the
    suppression by 0.8 dB. The phasors are now taken on a 1 ps grid that cubic interpolation
    fills from the solver's points, and the envelope is the RMS of the fundamental. Read again
-   from the records of that run, the voided samples give 39.3 to 47.8 dB and the others move
-   by 0.14 dB or less.
+   from the records of that run, the voided samples give 39.3 to 47.8 dB, and four others
+   that were read again moved by 0.14 dB or less.
 
 Where the VTUNE trim lands
    At ss_cold a 15 mV shift of the trimmed VTUNE, well inside the 1 % check, moved single
