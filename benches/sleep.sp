@@ -26,7 +26,8 @@ rload rfout 0 50
 
 
 * KLU solves each step of the whole circuit in about two thirds of the time of the default solver.
-* The trapezoidal rule takes fewer steps through the 20 ns of running.
+* The trapezoidal rule and a looser reltol than the configuration's take fewer steps, and gave
+* the same idle current to 5 digits at ff_hot and ss_cold.
 .option klu method=trap reltol=1e-3
 .control
 save v(en) i(vsup)
