@@ -148,7 +148,7 @@ test, and "open" a case that is not closed.
        runs, and its post script fails a burst whose carrier over the chips is outside 0.5 %.
        The carrier bench starts from a typed guess for its corner and steps only outside 1 %.
        Both print vtune_v and the carrier. The re-shaped tuning curve (DR22) puts 4.00 GHz at about
-       0.56 to 0.75 V over the corners.
+       0.54 to 0.75 V over the corners.
      - ``tests/test_burst.py`` and ``tests/test_carrier.py`` (an off-carrier burst or carrier
        record fails); burst and carrier benches at every corner; crossings
    * - DR15
@@ -156,9 +156,9 @@ test, and "open" a case that is not closed.
      - high
      - Carrier at 4.00 GHz, a current-reuse driver (DR20, DR21) and a reference that holds the
        tails closer over the corners (DR16). Band power on the extracted core is in the
-       README's results table, inside the -9 dBm target at every corner. At ff, 1.32 V, 85 C
-       with worst-case passives the reference falls and band power misses (open, see the
-       crossings).
+       README's results table, inside the -9 dBm target at every corner. At ff and 85 C with
+       worst-case passives, at 1.08 and at 1.32 V, the reference falls and band power misses
+       (open, see the crossings).
      - row band_power at every corner on the extracted core; the crossings run
    * - DR16
      - The bias bench measured copies of the mirrors that differ from the blocks, and the

@@ -29,7 +29,8 @@ def main():
     clock = column(table, "v(xdut.ck)", "v(ck)")
     at = measure.enable_time(time, enable)
     edges, period = measure.chip_edges(time, clock, after=at)
-    starts, envelope, chip_one = measure.chip_envelope(time, rfout, edges, period, at)
+    latency = measure.clock_to_data(time, edges, column(table, "v(xdut.d)", "v(d)"), period)
+    starts, envelope, chip_one = measure.chip_envelope(time, rfout, edges, period, at, latency)
 
     figure, axes = plt.subplots(3, 1, figsize=(8, 6), sharex=True)
     axes[0].plot(time * 1e9, enable, label="EN")
@@ -42,6 +43,7 @@ def main():
                  where="pre")
     axes[2].set_ylim(-12, 3)
     axes[2].axhline(-1, color="grey", linewidth=0.5)
+    axes[2].axhline(1, color="grey", linewidth=0.5)
     axes[2].set_ylabel("chip RMS (dB)")
     axes[2].set_xlabel("time (ns)")
     if args.title:
