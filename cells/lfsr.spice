@@ -85,7 +85,7 @@ xs15b o14 CK RST rstb q15b o15b VDD VSS lfsr_stage_zero
 * The quad must never see D and DB low together, because the mixer tail then starves and
 * each data edge kicks the driver bias (1.2 dB of chip ripple at ss_hot). The first stage
 * falls fast and rises only after the other side has fallen, and the second stage rises
-* fast and falls slowly, so D and DB cross near 0.97 V.
+* fast and falls slowly, so D and DB cross at 0.96 to 0.99 V at ss_hot.
 xda1p da q15 VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; weaker than xxcbn, so da rises only after dbb falls
 xda1n da q15 VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; overpowers xxcbp, FO3
 xda2p D da VDD VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; 80 fF of quad gates plus wire, 20-80 % rise 84 ps at ss_hot

@@ -90,7 +90,7 @@ stays within 0.6 dB of final at every corner (0.55 dB at ss_hot).
   core hold within 9 % of tt at the four corners. The mixer tail alone, in triode at 1.08 V,
   still gives 17 % less at ss_hot, and the driver makes it up. At ff with worst-case
   passives the reference falls by 22 to 40 % (see `doc/crossings.rst`).
-- The LFSR's D and DB drivers switch make-before-break and cross near 0.97 V, so the quad
+- The LFSR's D and DB drivers switch make-before-break and cross near VDD, so the quad
   never sees both data inputs low. Crossing at mid-supply, they starved the mixer tail at
   each data edge and left a 1.2 dB chip ripple at the slow corners.
 - The transient benches use the trapezoidal rule, which reads the 4 GHz tank closer to a
