@@ -378,6 +378,14 @@ CPU time of the carrier bench on the extracted core
    method moved the carrier by 1.1 %, so both were dropped at the time (carrier bench, tt, one
    run each). The next entry shows that the trapezoidal carrier was the closer one.
 
+CPU time of the whole CI
+   The clean-clone run of 177222d took 338 core-minutes against the budget of 200. The carrier
+   bench took about 60 % of it and the five bursts about 28 %. With the trapezoidal rule (next
+   entry), a looser reltol in the burst, tuning, bias and sleep benches, 20 ns burst trials,
+   shorter carrier runs and a first VTUNE guess for each corner, the clean-clone run of 11b21c7
+   took 178.3 core-minutes, of which the carrier runs took about 110 and the five bursts about
+   30, by the run times of their folders.
+
 Integration method and step
    Against a 2 ps gear run of the carrier bench's data-low run at tt (4.0415 GHz, 133.0 mV
    RMS at RFOUT, 0.847 V tank peak), gear at the bench's 10 ps read the carrier 1.5 % low,
