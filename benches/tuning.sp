@@ -46,9 +46,8 @@ rload rfout 0 50
 * read it 0.3 to 0.45 % low and damped it by up to 6 %.
 .option klu reltol=1e-3 method=trap
 .control
-* The print step is also the largest time step. At tt 5 ps reads the frequency 0.3 to 0.5 %
-* low against 2 ps, about as 10 ps does, and both tuning rows keep more than 250 MHz of margin
-* at every corner.
+* The print step is also the largest time step. Both tuning rows keep more than 250 MHz of
+* margin at every corner.
 save v(en) v(tankp) v(tankn) v(vtune) v(vdd) v(xvco.tune_p) v(xvco.tail) i(vvco_supply)
 set wr_singlescale
 set wr_vecnames
