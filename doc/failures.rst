@@ -400,8 +400,9 @@ Integration method and step
    The carrier bench holds its internal step to 14 ps, where the carrier reads 0.9 % low and
    the amplitudes stay within 0.2 %, because it runs 124 times in CI. At ss_cold that took a
    sample from 68 to 48 CPU-seconds, and the nominal run and four samples moved by -3.4 to
-   +3.0 dB of suppression, the worst of them (32.7 dB) by +0.1 dB.
-   Burst figures at ss_hot moved by 0.02 dB of band power and 1 ps of wake-up.
+   +3.0 dB of suppression, the worst of them (32.7 dB) by +0.1 dB. The burst at ss_hot moved
+   by 0.02 dB of band power and 2 ps of wake-up between gear at 5 ps and the trapezoidal rule
+   at 10 ps.
 
 Carrier in one run
    One run with the data switched from low to high after the first window would have shared
@@ -443,8 +444,9 @@ Where the VTUNE trim lands
    figure to compare between bench versions.
 
 First VTUNE guess of the carrier bench
-   With one typed guess (0.645 V) every sample at ss_hot, ss_cold and ff_hot needed a second
-   data-low run, about 40 % more CPU there. The deck now reads its supply and temperature in
+   With one typed guess (0.645 V) every sample at ss_cold and ff_hot needed a second or third
+   data-low run in the clean-clone run of 177222d, and with the trapezoidal bench the nominal
+   runs at ss_hot, ss_cold and ff_hot needed two, about 40 % more CPU there. The deck now reads its supply and temperature in
    an operating point, through a thermometer source that touches no cell, and starts from the
    nominal trim of that corner (0.649, 0.680, 0.742 and 0.535 V at tt, ss_hot, ss_cold and
    ff_hot), so a mismatch sample needs one run. Elsewhere the tt guess and the secant steps
