@@ -384,7 +384,8 @@ CPU time of the whole CI
    entry), a looser reltol in the burst, tuning, bias and sleep benches, 20 ns burst trials,
    shorter carrier runs and a first VTUNE guess for each corner, the clean-clone run of 11b21c7
    took 178.3 core-minutes, of which the carrier runs took about 110 and the five bursts about
-   30, by the run times of their folders.
+   30, by the run times of their folders. Two more clean-clone runs of the same circuits and
+   benches took 172.0 and 188.8 core-minutes, so the margin to the budget is about 5 %.
 
 Integration method and step
    Against a 2 ps gear run of the carrier bench's data-low run at tt (4.0415 GHz, 133.0 mV

@@ -128,10 +128,10 @@ into `build/gds/`, `make tables` writes the sizing tables into `build/tables/`, 
 `make -j 7 crossings` runs the shortest bench of each block and the burst at the seven
 crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst`.
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make tables` and
-`make test`, and prints its wall and CPU time. On a clean clone of 11b21c7 it took 1731 s of
-wall time on 8 cores and 178.3 core-minutes of CPU time, and of fb9e09b, with the same
-figures, 1620 s and 172.0 core-minutes, inside the budget of 200, so a 2-core machine needs
-about 90 minutes. The 124 carrier runs take about 60 % of it.
+`make test`, and prints its wall and CPU time. Three clean-clone runs of the same circuits and
+benches (11b21c7, fb9e09b and f59836c, with the same figures) took 1620 to 1992 s of wall time
+on 8 cores and 172.0 to 188.8 core-minutes of CPU time, inside the budget of 200, so a 2-core
+machine needs about 90 to 95 minutes. The 124 carrier runs take about 60 % of it.
 
 ## Sign-off
 
