@@ -72,7 +72,7 @@ stays within 0.6 dB of final at every corner (0.55 dB at ss_hot).
 
 - The varactor gates return to a divider from their own tank node, at 0.70 of the tank common
   mode (0.30 to 0.33 V), and the coil is 2.7 nH. That puts 4.00 GHz at VTUNE 0.54 to 0.75 V
-  over the corners, with f(0.4 V) above and f(0.8 V) below 4.00 GHz at every corner and
+  over the corners (burst trims in the results table), with f(0.4 V) above and f(0.8 V) below 4.00 GHz at every corner and
   crossing. The divider matches the share of the enable step that reaches the gates through
   their coupling caps, so the carrier is within 0.5 % of its final frequency 7 to 12 ns after
   EN. With EN low the tank and the divider sit at VSS and draw nothing.
@@ -87,12 +87,14 @@ stays within 0.6 dB of final at every corner (0.55 dB at ss_hot).
 - The bias is a Vgs/R reference with a follower and a PMOS mirror. A weak PMOS injection into
   its resistor raises it at low supply, and a boost that flows only at 1.08 V adds to each
   output branch what the blocks' mirrors lose to headroom there, so the VCO, LO buffer and
-  core hold within 9 % of tt at the four corners. The mixer tail alone, in triode at 1.08 V,
-  still gives 17 % less at ss_hot, and the driver makes it up. At ff with worst-case
-  passives the reference falls by 22 to 40 % (see `doc/crossings.rst`).
+  core hold within 9 % of tt at the four corners (bias bench in the clean-clone run of
+  f59836c). The mixer tail alone, in triode at 1.08 V, still gives 17 % less at ss_hot
+  (scratch copies of the bias bench), and the driver makes it up. At ff with worst-case
+  passives the reference falls by 22 to 40 % (`make crossings`, `doc/crossings.rst`).
 - The LFSR's D and DB drivers switch make-before-break and cross near VDD, so the quad
   never sees both data inputs low. Crossing at mid-supply, they starved the mixer tail at
-  each data edge and left a 1.2 dB chip ripple at the slow corners.
+  each data edge and left a 1.2 dB chip ripple at the slow corners (scratch burst run at
+  ss_hot, see `doc/failures.rst`).
 - The transient benches use the trapezoidal rule, which reads the 4 GHz tank closer to a
   2 ps reference than gear at the same step and takes fewer steps through the LFSR's edges.
 - The divider's first divide-by-2 is a CML master-slave pair AC coupled to the tank, followed
