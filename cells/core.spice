@@ -5,8 +5,8 @@ xrlp VDD OUTP VSS rppd w=4u l=2.5u  ; 180 ohm, 0.49 V of drop at 5.4 mA
 xrln VDD OUTN VSS rppd w=4u l=2.5u
 
 * DATA QUAD
-* Each quad and LO pair device is drawn as two common-centroid units of two fingers, so its
-* source area is that of four outer diffusions.
+* Each quad device is drawn as two common-centroid units of two fingers, so its source area is
+* that of four outer diffusions.
 * The quad gates swing rail to rail, so the quad only steers and its mismatch moves DC alone.
 xmq1 OUTP D srcp VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; 42 uA/um at 2.7 mA, Vgs 0.64 V at tt leaves srcp near 0.5 V
 xmq2 OUTN DB srcp VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; as xmq1, matched in the quad
@@ -14,14 +14,17 @@ xmq3 OUTN D srcn VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.
 xmq4 OUTP DB srcn VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; as xmq1
 
 * LO PAIR
-* With the LO high near VDD the pair steers as a switch in triode, so the tail keeps
-* 0.13 V at ss_cold where a saturated pair would leave it none.
-xmlp srcp LOP tail VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; 84 uA/um at 5.4 mA
-xmln srcn LON tail VSS sg13_lv_nmos w=64u l=0.13u ng=4 as=21.76p ad=12.16p ps=130.72u pd=65.52u  ; as xmlp, matched pair
+* With the LO high near VDD the pair steers as a switch in triode. At 1.08 V its on
+* resistance leaves the tail in triode, so the tail current follows the pair's width rather
+* than IMIX. A wider pair loads the LO buffer, whose swing then falls, and the off device
+* starts to conduct at ff_hot. Each device is drawn as two units of three fingers.
+xmlp srcp LOP tail VSS sg13_lv_nmos w=96u l=0.13u ng=6 as=23.04p ad=23.04p ps=130.88u pd=130.88u  ; 55 uA/um at 5.3 mA, the tail 12 % under tt at ss against 17 % at 64 um
+xmln srcn LON tail VSS sg13_lv_nmos w=96u l=0.13u ng=6 as=23.04p ad=23.04p ps=130.88u pd=130.88u  ; as xmlp, matched pair
 
 * TAIL MIRROR
-xmref IMIX IMIX VSS VSS sg13_lv_nmos w=3u l=0.2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 33 uA/um at 100 uA, Vgs 0.57 V at L 0.2 tt
-xmtail tail IMIX VSS VSS sg13_lv_nmos w=192u l=0.2u ng=64 as=37.38p ad=36.48p ps=222.9u pd=216.3u  ; 64 fingers of xmref, 5.4 mA at a Vds of 0.24 V
+* At L 0.13 the tail stays 1 to 2 % closer to tt at ss_hot and ff_hot than at L 0.2.
+xmref IMIX IMIX VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; 33 uA/um at 100 uA, Vgs 0.64 V at tt
+xmtail tail IMIX VSS VSS sg13_lv_nmos w=204u l=0.13u ng=68 as=39.66p ad=38.76p ps=236.44u pd=229.84u  ; 68 fingers of xmref, 5.3 mA at a Vds of 0.27 V
 
 * SLEEP HOLDS
 * The LO sits at VDD in sleep, so the nodes above the tail are held high.

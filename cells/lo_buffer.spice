@@ -21,7 +21,7 @@ xrbn gn VSS VSS rppd w=0.5u l=57.4u
 xmp LON gp tail VSS sg13_lv_nmos w=24u l=0.13u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; 42 uA/um at 1 mA, gm/ID 8 at L 0.13 tt
 xmn LOP gn tail VSS sg13_lv_nmos w=24u l=0.13u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; as xmp
 * The 0.6 V step per side puts the LO common mode 0.3 V below VDD, which the mixer LO pair needs.
-xrlp VDD LOP VSS rppd w=1u l=0.88u  ; 300 ohm, output pole at 4.4 GHz with the mixer LO pair
+xrlp VDD LOP VSS rppd w=1u l=0.88u  ; 300 ohm, 0.24 V peak per side at 4 GHz into the 96 um mixer LO pair
 xrln VDD LON VSS rppd w=1u l=0.88u
 
 * SLEEP HOLDS

@@ -268,9 +268,11 @@ def channel(nets, x, y0, y1, rows, wide=("VSS", "VDD")):
 
 # DEVICES
 QUAD = device("nmos", w=32, l=0.13, ng=2)
+SWITCH = device("nmos", w=48, l=0.13, ng=3)
 QUAD_DUMMY = device("nmos", w=16, l=0.13, ng=1)
-TAIL = device("nmos", w=192, l=0.2, ng=64)
-MIRROR = device("nmos", w=3, l=0.2, ng=1)
+TAIL_FINGERS = 68
+TAIL = device("nmos", w=3 * TAIL_FINGERS, l=0.13, ng=TAIL_FINGERS)
+MIRROR = device("nmos", w=3, l=0.13, ng=1)
 SMALL_N = device("nmos", w=1, l=0.13, ng=1)
 SMALL_P = device("pmos", w=1, l=0.13, ng=1)
 LOAD = device("rppd", w=4, l=2.5)
@@ -324,15 +326,19 @@ def mixer(x, y):
                                              ("tail", 4.8, 6.8), ("VSS", 7.4, 9.4)])
     tail.add(SMALL_N, ("VSS", "IMIX"), "ENB")
     tail.add(MIRROR, ("VSS", "IMIX"), "IMIX")
-    tail.add(TAIL, ["VSS", "tail"] * 32 + ["VSS"], "IMIX")
+    tail.add(TAIL, ["VSS", "tail"] * (TAIL_FINGERS // 2) + ["VSS"], "IMIX")
     tail.close()
 
     base = tail.y + 9.4 + 0.8 + 4.4
     lo = Row(left, base, ["LOP", "LON"], [("tail", 0.5, 3.5), ("srcp", 5.0, 7.0), ("srcn", 9.0, 11.0),
                                           ("tail", 12.5, 15.5)])
     lo.add(QUAD_DUMMY, None, "VSS", tie=True)
-    for gate, drain in (("LOP", "srcp"), ("LON", "srcn"), ("LON", "srcn"), ("LOP", "srcp")):
-        lo.add(QUAD, ("tail", drain, "tail"), gate)
+    # Each unit has an odd finger count, so the right half takes its stripes in reverse and the
+    # row stays mirror symmetric.
+    for gate, drain, flip in (("LOP", "srcp", False), ("LON", "srcn", False), ("LON", "srcn", True),
+                              ("LOP", "srcp", True)):
+        nets = ("tail", drain, "tail", drain)
+        lo.add(SWITCH, nets[::-1] if flip else nets, gate)
     lo.add(QUAD_DUMMY, None, "VSS", tie=True)
     lo.close()
 
