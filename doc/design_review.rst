@@ -169,17 +169,20 @@ test, and "open" a case that is not closed.
        reference's resistor raises the reference at low supply, and a boost that flows only at
        1.08 V adds to every output branch what the blocks' mirrors lose to headroom there. The
        blocks hold within 9 % of tt at the four corners, and the driver at its tt current at
-       the slow corners. The mixer tail alone, in triode at 1.08 V, still gives 17 % less at
-       ss_hot, and the driver makes it up in the core's current.
-     - bias bench at every corner; open for the mixer tail alone and for ff with
-       worst-case passives
+       the slow corners. At 1.08 V the mixer tail's current is set by the LO pair's on
+       resistance, so the LO pair is 96 um wide and the tail holds within 13 % of tt at the
+       slow corners.
+     - bias bench at every corner (the mixer tail alone from scratch copies of it); open for
+       ff with worst-case passives
    * - DR17
      - The reference is a feedback loop with no stability shown.
      - medium
      - Locked row bias_stability. The stability bench measures the loop gain by double
        injection at the follower's gate. The first cell never reached 0 dB of loop gain at
-       ss_cold (its mirror was in triode), and the re-biased cell gives 86 to 118 degrees.
-     - ``tests/test_loop.py``; row bias_stability at every corner
+       ss_cold (its mirror was in triode), and the re-biased cell gives 83 to 118 degrees at
+       the four corners. At ss, 1.08 V, -20 C with best-case passives its mirror is in triode
+       again and the loop gain never reaches 0 dB (open, see the crossings).
+     - ``tests/test_loop.py``; row bias_stability at every corner; the crossings run
    * - DR18
      - The varactor note called an inversion-mode device accumulation-mode.
      - medium

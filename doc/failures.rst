@@ -104,10 +104,14 @@ Loop gain under 0 dB at ss_cold
 Loop gain at ss, 1.08 V, -20 C with best-case passives (open)
    At this crossing the stability bench finds a loop gain of -27.6 to -9.2 dB, never 0 dB,
    so it gives no phase margin (make crossings). The reference there is 157 uA and starts in
-   19.1 ns, and the blocks hold within 12 % of tt. The DC loop gain is only 9 to 10 dB at
-   ss_cold and at ss, 85 C with best-case passives, so at the lower resistance the mirror
-   into the reference is likely short of headroom again, as in the entry above. Not yet
-   confirmed. Listed in signoff/pending.
+   19.1 ns, and the blocks hold within 12 % of tt. The operating point of the stability bench
+   confirms the cause: core sits at 0.953 V against about 1.06 V of supply (ref_gate 0.393 V
+   plus 0.56 V of follower Vgs), so xpcore is in triode with 0.11 V of Vsd. An 80 and a 120 um
+   follower left core at 0.941 to 0.945 V and gave no crossing (-28.3 to -7.5 dB, scratch
+   stability decks), because the follower is near weak inversion and width buys only about
+   18 mV an octave. The Delta-Vgs/R cores below run ref_gate at 0.35 to 0.36 V and core at 0.70
+   to 0.72 V at ss_cold, which gives 22 to 23 dB of DC loop gain and 72 to 74 degrees, but
+   neither holds the blocks at the other corners. Listed in signoff/pending.
 
 Block currents over the corners
    With the real blocks as loads the first cell gave -21 % at ss and +16 % at ff_hot, because
@@ -146,6 +150,30 @@ Reference at ff with worst-case passives (open)
    worst-case passives -34 % and ss, 85 C best-case passives +30 %. A PMOS in series with
    rhigh left ff_hot_wcs at -43 to -45 %. A fix needs a different reference, with a higher
    reference voltage that keeps the follower's headroom at 1.08 V. Listed in signoff/pending.
+
+Delta-Vgs/R reference (attempts of this crossing)
+   The fall at ff with worst-case passives comes from the trims more than from Vgs/R itself.
+   xinject and the boost's sense are currents that do not scale with R and are subtracted, so
+   an 18 % drop of Vgs/R becomes 35 to 40 % at the output. With ideal currents in place of the
+   bias cell (scratch copies of the bias bench), the VCO's supply current moves 0.82 mA per unit
+   of design current at ss_hot against 2.2 mA at ff_hot, because its tail is in triode at
+   1.08 V. To hold every block within 15 % of tt the reference must give about 1.11 times its
+   tt value at ss_cold and at most 1.00 at ff_hot, and the bias bench's floor asks 0.75 at
+   ff_hot_wcs.
+
+   - A Delta-Vgs/R core (xref 10/0.5 um against eleven equal fingers, two into pgate and nine
+     into the boost, over a 1 by 11.5 um rppd, 70 mV at tt), with a share Vgs(xref)/R through
+     the follower that makes the sum flat within 3 % from -20 to 85 C and a boost whose sense
+     current scales with 1/R, gave 104.7 uA at tt, 107.8 at ss_cold, 97.7 at ff_hot and 71.3 at
+     ff_hot_wcs (bias bench). The VCO was -18.4 % at ss_cold and -15.0 % at ff_hot_wcs, and the
+     LO buffer -22.7 % at ff_hot_wcs. Every phase margin was 72 to 86 degrees, start-up took 16
+     to 20 ns, and a 4 um xsense latched at 420 uA at ss_cold (12 um did not).
+   - The same core with about 25 kohm of rhigh in the sense, so that the boost grows with the
+     passives, brought the ff_hot to ff_hot_wcs ratio from 1.37 to 1.10 (81.3 uA at
+     ff_hot_wcs), but the bias bench's transient operating point failed at tt and at
+     ff_low_cold_wcs, and the VCO was -15 and -17 % at ss_hot and ss_cold.
+
+   Neither was kept, and the cell is unchanged.
 
 Vds-matched LO mirror
    A replica that matched the LO tail's Vds gave 2.69 mA at tt and 3.07 mA at ss_cold, because
@@ -199,7 +227,8 @@ Mirror finger mismatch
    A 4.2 um replica against 10 um fingers gave 5.76 mA in the driver instead of 4.75 mA, and
    the LO tail gave 1.72 mA instead of 1.5 mA. Every mirror now uses equal finger widths.
    Tails at L = 0.2 um gave 13 to 15 % less than their finger ratio at 0.23 to 0.25 V of Vds,
-   so their finger counts are set from the simulated current.
+   so their finger counts are set from the simulated current. The mixer tail at L 0.13 gives
+   5.30 mA from 97 uA at tt, about 20 % under its ratio of 68.
 
 Switch common mode from a divider
    With the switch nodes held at 0.18 V by an rppd divider they settled with a 7 ns time
@@ -220,11 +249,23 @@ Driver replica mirror at 1.08 V
    against 0.54 V at dp. The low-supply boost on IDRV now makes up for it (7.24 mA at ss_hot
    and 7.28 mA at ss_cold against 7.19 mA at tt, scratch copies of the bias bench).
 
-Mixer tail in triode at ss_hot (open)
-   The mixer tail keeps 0.15 V of Vds at ss_hot (0.26 V at tt), so it gives 17 % less current
+Mixer tail in triode at ss_hot
+   The mixer tail kept 0.13 V of Vds at ss_hot (0.25 V at tt), so it gave 17 % less current
    than at tt whatever the reference (4.25 against 5.15 mA). A tail twice as wide gave 0.1 mA
-   more, and 60 % more on IMIX gave 0.2 mA. The core as a whole holds within 6 %, because the
-   driver carries its tt current there.
+   more, and 60 % more on IMIX gave 0.2 mA, because at 1.08 V the LO pair's on resistance sets
+   the current, not the mirror. A same-ratio tail two and four times as wide lowered the current
+   at every Vds (DIBL at L 0.2). The LO pair is now 96 um (two units of three fingers) and the
+   tail is 68 fingers at L 0.13, which gives 4.66 mA at ss_hot (-12.1 %) and 4.64 mA at ss_cold
+   (-12.4 %) against 5.30 mA at tt, with 0.14 and 0.11 V of Vds (scratch copies of the bias
+   bench on the extracted core).
+
+Wider LO pair and a lifted LO level
+   A 128 um LO pair reached -11.4 % at ss_hot, but the LO swing there fell from 0.27 to 0.19 V
+   peak, because the pair adds about 100 fF a side to the LO buffer's 300 ohm loads. PMOS
+   sources of 0.2 to 0.6 mA into each LO output lifted the LO level and gave -7 to -10 % at
+   ss_hot, but the mixer output fell 1.3 to 3.2 dB at ff_hot, because the LO low rose to 0.41
+   to 0.43 V against the tail and the off device conducted. A 128 um quad gave -14.7 % for twice
+   the load on the LFSR's D and DB drivers. None was kept.
 
 Enable, divider and LFSR
 ------------------------

@@ -88,8 +88,9 @@ stays within 0.6 dB of final at every corner (0.55 dB at ss_hot).
   its resistor raises it at low supply, and a boost that flows only at 1.08 V adds to each
   output branch what the blocks' mirrors lose to headroom there, so the VCO, LO buffer and
   core hold within 9 % of tt at the four corners (bias bench in the clean-clone run of
-  f59836c). The mixer tail alone, in triode at 1.08 V, still gives 17 % less at ss_hot
-  (scratch copies of the bias bench), and the driver makes it up. At ff with worst-case
+  f59836c). At 1.08 V the mixer tail's current is set by the LO pair's on resistance rather
+  than by IMIX, so the LO pair is 96 um wide and the tail holds within 13 % of tt at ss_hot
+  and ss_cold (scratch copies of the bias bench on the extracted core). At ff with worst-case
   passives the reference falls by 22 to 40 % (`make crossings`, `doc/crossings.rst`).
 - The LFSR's D and DB drivers switch make-before-break and cross near VDD, so the quad
   never sees both data inputs low. Crossing at mid-supply, they starved the mixer tail at
@@ -110,7 +111,7 @@ stays within 0.6 dB of final at every corner (0.55 dB at ss_hot).
 
 ![Core layout](doc/core_layout.png)
 
-`doc/core_layout.png` is drawn by `tools/plot_layout.py` from `make layout` (388 by 150 um).
+`doc/core_layout.png` is drawn by `tools/plot_layout.py` from `make layout` (386 by 150 um).
 
 ## Running
 
