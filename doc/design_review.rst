@@ -49,12 +49,14 @@ test, and "open" a case that is not closed.
    * - DR5
      - A constant-gm reference runs the tails at 0.56 to 1.7 times typical over the corners.
      - high
-     - A VGS/R reference whose threshold and rppd move together over the corners, with a weak
-       PMOS injection that raises it at low supply and a low-supply boost on every output
-       branch (DR16). With the real blocks as loads the bias bench gives the VCO -8.1 to
-       -5.8 %, the LO buffer -8.5 to +2.9 % and the core -6.0 to -3.7 % of tt over the
-       corners. At ff with worst-case passives the reference falls 22 to 40 % (open, see the
-       crossings).
+     - A Delta-Vgs/R reference with a Vgs/R share, whose terms all scale as 1/R and sum to a
+       current about flat over temperature, and a low-supply boost on every output branch that
+       is sensed through rhigh, so it also grows with worst-case passives (DR16). The PTAT share
+       alone is the weak-inversion constant-gm core of this case, and the Vgs/R share, which
+       falls with temperature and rises at ss, is what flattens it. The first
+       cell, a Vgs/R reference with subtracted trims, held the four corners but fell 22 to
+       40 % at ff with worst-case passives. The blocks now hold within 15 % of tt at the four
+       corners and the seven crossings.
      - bias bench prints each tail current at every corner; row band_power
    * - DR6
      - The mixer-to-driver path loses 4 to 12 dB, and a DC-coupled driver tail has no
@@ -156,32 +158,30 @@ test, and "open" a case that is not closed.
      - high
      - Carrier at 4.00 GHz, a current-reuse driver (DR20, DR21) and a reference that holds the
        tails closer over the corners (DR16). Band power on the extracted core is in the
-       README's results table, inside the -9 dBm target at every corner. At ff and 85 C with
-       worst-case passives, at 1.08 and at 1.32 V, the reference falls and band power misses
-       (open, see the crossings).
+       README's results table, inside the -9 dBm target at every corner. At the crossings it
+       is inside the -10 dBm row everywhere and 0.2 and 0.6 dB short of the target at ff,
+       1.08 V, 85 C.
      - row band_power at every corner on the extracted core; the crossings run
    * - DR16
      - The bias bench measured copies of the mirrors that differ from the blocks, and the
        whole circuit drew -21 % and +17 % of tt over the corners.
      - high
      - The bias bench loads the reference with the built vco, lo_buffer, divider and core and
-       prints every block's reference and supply current. A weak PMOS injection into the
-       reference's resistor raises the reference at low supply, and a boost that flows only at
-       1.08 V adds to every output branch what the blocks' mirrors lose to headroom there. The
-       blocks hold within 9 % of tt at the four corners, and the driver at its tt current at
-       the slow corners. At 1.08 V the mixer tail's current is set by the LO pair's on
-       resistance, so the LO pair is 96 um wide and the tail holds within 13 % of tt at the
-       slow corners.
-     - bias bench at every corner (the mixer tail alone from scratch copies of it); open for
-       ff with worst-case passives
+       prints every block's reference and supply current. A boost that flows mainly at 1.08 V
+       and ss adds to every output branch what the blocks' mirrors lose to headroom there, and
+       the reference's terms all scale as 1/R (DR5). The blocks hold within 15 % of tt at the
+       four corners and the seven crossings. At 1.08 V the mixer tail's current is set by the
+       LO pair's on resistance, so the LO pair is 96 um wide and the tail holds within 13 % of
+       tt at the slow corners.
+     - bias bench at every corner and crossing (the mixer tail alone from scratch copies of it)
    * - DR17
      - The reference is a feedback loop with no stability shown.
      - medium
      - Locked row bias_stability. The stability bench measures the loop gain by double
        injection at the follower's gate. The first cell never reached 0 dB of loop gain at
-       ss_cold (its mirror was in triode), and the re-biased cell gives 83 to 118 degrees at
-       the four corners. At ss, 1.08 V, -20 C with best-case passives its mirror is in triode
-       again and the loop gain never reaches 0 dB (open, see the crossings).
+       ss_cold (its mirror was in triode), and the Vgs/R cell that followed lost its crossing
+       again at ss, 1.08 V, -20 C with best-case passives. The Delta-Vgs/R cell keeps 0.32 V
+       on the mirror there and gives 69 to 89 degrees at the four corners and the crossings.
      - ``tests/test_loop.py``; row bias_stability at every corner; the crossings run
    * - DR18
      - The varactor note called an inversion-mode device accumulation-mode.

@@ -101,17 +101,15 @@ Loop gain under 0 dB at ss_cold
    mirror in triode. The mirror into the reference is now half the width of the diode, so the
    reference NMOS runs at 3 uA/um and core sits at 0.864 V. The margin is 86 to 118 degrees.
 
-Loop gain at ss, 1.08 V, -20 C with best-case passives (open)
-   At this crossing the stability bench finds a loop gain of -27.6 to -9.2 dB, never 0 dB,
-   so it gives no phase margin (make crossings). The reference there is 157 uA and starts in
-   19.1 ns, and the blocks hold within 12 % of tt. The operating point of the stability bench
-   confirms the cause: core sits at 0.953 V against about 1.06 V of supply (ref_gate 0.393 V
-   plus 0.56 V of follower Vgs), so xpcore is in triode with 0.11 V of Vsd. An 80 and a 120 um
+Loop gain at ss, 1.08 V, -20 C with best-case passives
+   At this crossing the stability bench found a loop gain of -27.6 to -9.2 dB, never 0 dB,
+   so it gave no phase margin (make crossings). The operating point of the stability bench
+   showed the cause: core sat at 0.953 V against about 1.06 V of supply (ref_gate 0.393 V plus
+   0.56 V of follower Vgs), so xpcore was in triode with 0.11 V of Vsd. An 80 and a 120 um
    follower left core at 0.941 to 0.945 V and gave no crossing (-28.3 to -7.5 dB, scratch
    stability decks), because the follower is near weak inversion and width buys only about
-   18 mV an octave. The Delta-Vgs/R cores below run ref_gate at 0.35 to 0.36 V and core at 0.70
-   to 0.72 V at ss_cold, which gives 22 to 23 dB of DC loop gain and 72 to 74 degrees, but
-   neither holds the blocks at the other corners. Listed in signoff/pending.
+   18 mV an octave. The Delta-Vgs/R reference below runs ref_gate lower and core at 0.72 V at
+   ss_cold, with 0.32 to 0.35 V of Vsd on xpcore and 21.5 dB of DC loop gain.
 
 Block currents over the corners
    With the real blocks as loads the first cell gave -21 % at ss and +16 % at ff_hot, because
@@ -134,46 +132,59 @@ Block currents at 1.08 V
    its tt current. The boost settles after the reference, so bias_start rose from 8.8 to
    15.4 ns at ss_hot.
 
-Reference at ff with worst-case passives (open)
-   At ff, 1.32 V, 85 C with worst-case passives the reference falls to 48.6 uA, with the VCO
-   at -36 % and the core at -34 % of tt, and bias_start reads 42.9 ns as a lower bound. At ff,
-   1.08 V, 85 C it falls to 62.6 uA (core -31 %) and at ff, 1.08 V, -20 C to 77.0 uA (core
-   -23 %), all with worst-case passives. At ff and hot ref_gate sits at only 0.23 to 0.27 V,
-   so a 22 % resistor step from best to worst case costs 35 % of current, and the injection
-   adds to it at 1.32 V. The sign-off corners pass because ff comes with best-case and ss with
-   worst-case passives. Every resistor of the kit moves the same way between its corners
-   (rppd about 10 %, rsil 14 %, rhigh 25 %), so a second resistor type can only cancel the
-   spread through its temperature coefficient. In DC operating points of the bias bench's
-   netlist, an rhigh injection cancelled most of the resistor spread (ratio 0.90 between the
-   two ff, 1.08 V, 85 C crossings) but left ff_hot at -44 %, because rhigh's -2300 ppm/K
-   raises it hot. A share in rhigh of the main resistor gave ff_hot -3 % but 1.08 V, 85 C
-   worst-case passives -34 % and ss, 85 C best-case passives +30 %. A PMOS in series with
-   rhigh left ff_hot_wcs at -43 to -45 %. A fix needs a different reference, with a higher
-   reference voltage that keeps the follower's headroom at 1.08 V. Listed in signoff/pending.
+Reference at ff with worst-case passives
+   At ff, 1.32 V, 85 C with worst-case passives the Vgs/R reference fell to 48.6 uA, with the
+   VCO at -36 % and the core at -34 % of tt, and bias_start read 42.9 ns as a lower bound. At
+   ff, 1.08 V, 85 C it fell to 62.6 uA (core -31 %) and at ff, 1.08 V, -20 C to 77.0 uA (core
+   -23 %), all with worst-case passives, and band power missed at both 85 C crossings (-12.2
+   and -12.9 dBm). At ff and hot ref_gate sat at only 0.23 to 0.27 V, and the two trims,
+   xinject and the boost's sense, are currents that do not scale with R and are subtracted, so
+   an 18 % drop of Vgs/R became 35 to 40 % at the output. The sign-off corners passed only
+   because ff comes with best-case and ss with worst-case passives.
 
-Delta-Vgs/R reference (attempts of this crossing)
-   The fall at ff with worst-case passives comes from the trims more than from Vgs/R itself.
-   xinject and the boost's sense are currents that do not scale with R and are subtracted, so
-   an 18 % drop of Vgs/R becomes 35 to 40 % at the output. With ideal currents in place of the
-   bias cell (scratch copies of the bias bench), the VCO's supply current moves 0.82 mA per unit
-   of design current at ss_hot against 2.2 mA at ff_hot, because its tail is in triode at
-   1.08 V. To hold every block within 15 % of tt the reference must give about 1.11 times its
-   tt value at ss_cold and at most 1.00 at ff_hot, and the bias bench's floor asks 0.75 at
-   ff_hot_wcs.
+   Every resistor of the kit moves the same way between its corners (rppd about 10 %, rsil
+   14 %, rhigh 25 %). In DC operating points of the bias bench's netlist, an rhigh injection
+   cancelled most of the resistor spread but left ff_hot at -44 %, because rhigh's
+   -2300 ppm/K raises it hot. A share in rhigh of the main resistor gave ff_hot -3 % but ff,
+   1.08 V, 85 C worst-case passives -34 % and ss, 85 C best-case passives +30 %. A PMOS in
+   series with rhigh left ff_hot_wcs at -43 to -45 %.
 
-   - A Delta-Vgs/R core (xref 10/0.5 um against eleven equal fingers, two into pgate and nine
-     into the boost, over a 1 by 11.5 um rppd, 70 mV at tt), with a share Vgs(xref)/R through
-     the follower that makes the sum flat within 3 % from -20 to 85 C and a boost whose sense
-     current scales with 1/R, gave 104.7 uA at tt, 107.8 at ss_cold, 97.7 at ff_hot and 71.3 at
-     ff_hot_wcs (bias bench). The VCO was -18.4 % at ss_cold and -15.0 % at ff_hot_wcs, and the
-     LO buffer -22.7 % at ff_hot_wcs. Every phase margin was 72 to 86 degrees, start-up took 16
-     to 20 ns, and a 4 um xsense latched at 420 uA at ss_cold (12 um did not).
-   - The same core with about 25 kohm of rhigh in the sense, so that the boost grows with the
-     passives, brought the ff_hot to ff_hot_wcs ratio from 1.37 to 1.10 (81.3 uA at
-     ff_hot_wcs), but the bias bench's transient operating point failed at tt and at
-     ff_low_cold_wcs, and the VCO was -15 and -17 % at ss_hot and ss_cold.
+   With ideal currents in place of the bias cell (scratch copies of the bias bench), the VCO's
+   supply current moves 0.82 mA per unit of design current at ss_hot against 2.2 mA at ff_hot,
+   because its tail is in triode at 1.08 V. To hold every block within 15 % of tt the reference
+   must give about 1.11 times its tt value at ss_cold and at most 1.00 at ff_hot, and the bias
+   bench's floor asks 0.75 at ff_hot_wcs.
 
-   Neither was kept, and the cell is unchanged.
+Delta-Vgs/R reference
+   The reference is now a Delta-Vgs/R core (xref against eleven equal fingers over an rppd)
+   with a Vgs(xref)/R share through the follower, so every term scales as 1/R and the sum is
+   about flat over temperature, and a low-supply boost whose sense current flows in rhigh, so
+   the boost also grows at worst-case passives. Three cells led to it.
+
+   - With a 1 by 11.5 um rppd and a sense in rppd the reference was 104.7 uA at tt, 107.8 at
+     ss_cold, 97.7 at ff_hot and 71.3 at ff_hot_wcs (bias bench). The VCO was -18.4 % at
+     ss_cold and -15.0 % at ff_hot_wcs, and the LO buffer -22.7 % at ff_hot_wcs. A 4 um xsense
+     latched at 420 uA at ss_cold, and 12 um does not.
+   - About 25 kohm of rhigh in the sense brought the ff_hot to ff_hot_wcs ratio from 1.37 to
+     1.10, but the bias bench's transient operating point failed at tt and at ff_low_cold_wcs,
+     because the sense chain was left undefined in sleep. Every node of the sense branch is
+     now held at VDD while ENI is low.
+   - With the boost still too weak at ss the first cell with a defined sleep failed the bias
+     bench at ss_cold (still moving by 2.3 % over the last 10 ns) and started in 19.2 ns at
+     tt. After the start-up overshoot (393 uA on the VCO branch at 4 ns against 171 uA final)
+     ref_gate, about 0.6 pF of pair gates, discharges only through xload. Every core current
+     was doubled, which gives 21 ns at ss_cold.
+
+   The kept cell gives the blocks within 15 % of tt at the four corners and the seven
+   crossings, and 69 to 89 degrees of phase margin with one crossing everywhere. It starts in
+   17.5 to 25.3 ns, slower than the Vgs/R cell (up to 15.3 ns) and over the 12 ns target, and
+   the 110 um wide side leaks in sleep, so power_down at ff_hot rose by about 3 uA.
+
+Single-finger PMOS at L 0.5 um
+   A one-finger sg13_lv_pmos at L 0.5 um gave 12.3 uA at 10 um, 18.3 uA at 17.2 um and 7.6 uA
+   at 25 um (tt, Vsg 0.47 V, Vsd 0.665 V), so a wide one-finger xlowsense did not follow its
+   ratio to xsensetop. Both are now built of matched 1 um fingers, and no finger in the cell
+   is wider than 10 um.
 
 Vds-matched LO mirror
    A replica that matched the LO tail's Vds gave 2.69 mA at tt and 3.07 mA at ss_cold, because

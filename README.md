@@ -57,9 +57,11 @@ burst and carrier figure is taken at 4.00 GHz with VTUNE trimmed at its own corn
 within 0.25 % and the carrier bench within 1 %, as each bench's numerics read the carrier (see
 `doc/failures.rst`, integration method and step). The model and its rows are not built yet.
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its
-reason. At ff with worst-case passives, crossings of the specification's ranges that the four
-sign-off corners do not cover, the bias reference falls and band power misses
-(`doc/crossings.rst`).
+reason. At the seven crossings of the specification's ranges that the four sign-off corners
+do not cover, every row that the crossings run measures is met (`doc/crossings.rst`). Band
+power there is -9.57 and -9.20 dBm at ff, 1.08 V, 85 C with best-case and worst-case
+passives, short of the -9 dBm target, and wake-up misses the 15 ns stretch at two crossings
+(17.2 ns at ff, 1.08 V, 85 C with worst-case passives).
 
 ![Burst at tt](doc/burst_tt.png)
 
@@ -84,14 +86,18 @@ stays within 0.6 dB of final at every corner (0.55 dB at ss_hot).
   the difference of the two mirrored currents and sets the output DC without a loop. In the
   core alone the reuse gave only 0.6 to 0.8 dB, because the PMOS gates load a network that is
   already set by capacitance.
-- The bias is a Vgs/R reference with a follower and a PMOS mirror. A weak PMOS injection into
-  its resistor raises it at low supply, and a boost that flows only at 1.08 V adds to each
-  output branch what the blocks' mirrors lose to headroom there, so the VCO, LO buffer and
-  core hold within 9 % of tt at the four corners (bias bench in the clean-clone run of
-  f59836c). At 1.08 V the mixer tail's current is set by the LO pair's on resistance rather
-  than by IMIX, so the LO pair is 96 um wide and the tail holds within 13 % of tt at ss_hot
-  and ss_cold (scratch copies of the bias bench on the extracted core). At ff with worst-case
-  passives the reference falls by 22 to 40 % (`make crossings`, `doc/crossings.rst`).
+- The bias reference is a Delta-Vgs/R core with a follower and a PMOS mirror: the PTAT share
+  over one rppd and a Vgs/R share over another sum to a current that is about flat over
+  temperature, and every term scales as 1/R. A boost that flows mainly at 1.08 V and ss adds
+  to each output branch what the blocks' mirrors lose to headroom there. Its sense current
+  flows in rhigh, whose spread is over twice that of rppd, so the boost also grows with
+  worst-case passives. The VCO, LO buffer and core hold within 15 % of tt at the four corners
+  and the seven crossings, the tightest being -14 % at ff, 1.08 V, 85 C with worst-case
+  passives (`make crossings` on 4d694a6, `doc/crossings.rst`). The reference starts in 17.5 to
+  25.3 ns, over the 12 ns target.
+- At 1.08 V the mixer tail's current is set by the LO pair's on resistance rather than by
+  IMIX, so the LO pair is 96 um wide and the tail holds within 13 % of tt at ss_hot and
+  ss_cold (scratch copies of the bias bench on the extracted core).
 - The LFSR's D and DB drivers switch make-before-break and cross near VDD, so the quad
   never sees both data inputs low. Crossing at mid-supply, they starved the mixer tail at
   each data edge and left a 1.2 dB chip ripple at the slow corners (scratch burst run at
