@@ -5,6 +5,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
 and the plan and worked concrete cases through it by hand. A second reading of the plan added
 two cases (R1 and R2 below). The first whole circuit was then reviewed from its netlists, its
 benches and a full sign-off run (DR14 to DR19), and the revised plan once more (DR20 to DR25).
+The Delta-Vgs/R bias reference, a change of the plan, was reviewed from its netlist, transient
+and operating-point runs of the bias bench's load, and mismatch operating points (R3 to R6).
 No limit of the specification was eased. This table records each case, what we did about it,
 and the run or test that covers it today. "Later" names the work that still has to add its
 test, and "open" a case that is not closed.
@@ -142,6 +144,38 @@ test, and "open" a case that is not closed.
      - The PMOS gates are AC coupled and returned to VSS, so the stack is
        Vsd,tail + Vsd,p + Vgs,n and the devices stay short (L 0.2 um).
      - row vco_start at every corner; tuning bench prints the tail's Vsd
+   * - R3
+     - At ss, 1.2 V, -20 C with best-case passives, inside the specified ranges but at none of
+       the corners or crossings, the LO buffer runs at +16.8 % and the core at +17.2 % of tt
+       (bias bench transient). The reference is high with best-case rppd and the low-supply
+       boost is still on, while the blocks' mirrors no longer lose headroom at 1.2 V.
+     - high
+     - None yet (open, listed in signoff/pending). The boost must turn off with supply at ss
+       and cold as well.
+     - open; no bench runs this point
+   * - R4
+     - Mismatch at ff, 1.08 V, 85 C with worst-case passives, where the LO buffer is at -14.2 %
+       of tt: over 12 mismatch seeds of the reference's operating point the LO branch's ratio
+       to its own tt value has a sigma of 0.7 %, and the worst seed would put the LO at about
+       -15.4 %.
+     - medium
+     - None yet (open, listed in signoff/pending). An estimate from operating points scaled to
+       the bench figure, not a mismatch transient.
+     - open; the bias bench runs without mismatch
+   * - R5
+     - At tt the boost's diode current is the difference of about 40 and 37 uA, so its sigma
+       over mismatch is 22 %, and the reference into the VCO and the driver moves by 6 to 7 %
+       sigma from die to die, against 3 % for the core alone.
+     - medium
+     - None yet (open, listed in signoff/pending). No row limits the die-to-die reference, but
+       it adds to every block's spread.
+     - open; mismatch operating points of the reference
+   * - R6
+     - The wider output mirrors and the boost PMOS sit off at full VDD in sleep and raise the
+       bias cell's leakage from about 1.6 to 4.6 uA at ff_hot.
+     - low
+     - Accepted: power_down is 7.7 uA at ff_hot against the 10 uA row.
+     - row power_down at every corner
    * - DR14
      - Every burst and carrier figure was taken at 3.69 to 3.78 GHz (VTUNE 0.6 V), off the
        4.00 GHz carrier.

@@ -180,6 +180,13 @@ Delta-Vgs/R reference
    17.5 to 25.3 ns, slower than the Vgs/R cell (up to 15.3 ns) and over the 12 ns target, and
    the 110 um wide side leaks in sleep, so power_down at ff_hot rose by about 3 uA.
 
+Boost left on at 1.2 V at ss and cold (open)
+   At ss, 1.2 V, -20 C with best-case passives the LO buffer runs at +16.8 % and the core at
+   +17.2 % of tt (a transient of the bias bench's deck at that point, which no corner or
+   crossing runs). The reference is 22 % high with best-case rppd there, and the boost still
+   carries 6.8 uA in its diode against 2.8 uA at tt, while at 1.2 V the blocks' mirrors no
+   longer lose the headroom that the boost makes up. Listed in signoff/pending.
+
 Single-finger PMOS at L 0.5 um
    A one-finger sg13_lv_pmos at L 0.5 um gave 12.3 uA at 10 um, 18.3 uA at 17.2 um and 7.6 uA
    at 25 um (tt, Vsg 0.47 V, Vsd 0.665 V), so a wide one-finger xlowsense did not follow its
@@ -194,7 +201,11 @@ Vds-matched LO mirror
 Start time of a rippling reference
    The blocks' mirror gates put up to 16 % of carrier ripple on the reference branches at tt,
    so a start time read at 0.1 ns steps said 36.8 ns. Each current is now read as its mean
-   over 1 ns.
+   over 1 ns. With the 96 um LO pair the LO branch carried a 30 % ripple at twice the
+   untrimmed carrier (8.65 GHz at ss_cold), 8.65 cycles in 1 ns, and the 1 ns mean left 2.4 %
+   peak to peak of it, so the bias bench's post script failed at ss_cold in a clean-clone run
+   (the last window outside the 1 % band). Each current is now read through two 1 ns means in a
+   row, which leaves 0.1 % of that ripple.
 
 Sizing tables
 -------------

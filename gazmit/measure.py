@@ -99,19 +99,28 @@ def oscillator_start(time, differential, enable_at, window=1e-9, floor_peak=0.6)
     return settled - enable_at, final
 
 
+def moving_mean(time, values, at, span):
+    """Mean of a sampled record over the span centred on each of the times at, by its running integral."""
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (values[1:] + values[:-1]))])
+    return (np.interp(at + span / 2, time, cumulative) - np.interp(at - span / 2, time, cumulative)) / span
+
+
 def reference_start(time, current, enable_at, floor, window=0.1e-9, span=0.0, tail=10e-9):
     """Bias start: last entry into 1 % of the mean of the last 10 ns (DR11); returns (start, final, bounded).
 
-    With a span, each point is the mean of the record over the span centred on it, for currents
-    that carry the carrier's ripple. A current whose final mean stays under the floor never started
-    inside the run, so the start is the run length after enable, a lower bound, with bounded set.
+    With a span, each point is the mean over the span centred on it, taken twice (a triangular
+    window of twice the span), for currents that carry the carrier's ripple. The bias bench does
+    not trim the carrier, so its ripple is not a whole number of cycles in one span, and a single
+    mean leaves up to a few percent of it. A current whose final mean stays under the floor never
+    started inside the run, so the start is the run length after enable, a lower bound, with
+    bounded set.
     """
-    if time[-1] - time[0] < tail + span:
+    if time[-1] - time[0] < tail + 2 * span:
         raise MeasureError("record shorter than the settling window")
-    ends = np.arange(time[0] + window + span / 2, time[-1] - span / 2 + window * 1e-6, window)
+    ends = np.arange(time[0] + window + span, time[-1] - span + window * 1e-6, window)
     if span > 0:
-        cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))])
-        sampled = (np.interp(ends + span / 2, time, cumulative) - np.interp(ends - span / 2, time, cumulative)) / span
+        fine = np.arange(time[0] + span / 2, time[-1] - span / 2 + window * 1e-6, window / 10)
+        sampled = moving_mean(fine, moving_mean(time, current, fine, span), ends, span)
     else:
         sampled = np.interp(ends, time, current)
     final = float(np.mean(sampled[ends >= ends[-1] - tail]))

@@ -84,8 +84,8 @@ def tuning(args):
 def bias(args):
     """Start of the first current in the record (the reference) and of every other one.
 
-    Each current is read as its mean over 1 ns, four cycles of the carrier, because the blocks'
-    mirror gates couple the carrier back into the branches.
+    Each current is read through two 1 ns means in a row, because the blocks' mirror gates couple
+    the carrier and its second harmonic back into the branches.
     """
     table = read_wrdata(folder(args) / "bias.txt")
     names = tail_vectors(table, 1)

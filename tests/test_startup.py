@@ -166,6 +166,15 @@ def test_bias_tail_is_read_through_its_ripple(tmp_path, capsys):
         assert figures["tail1_start_ns"] == pytest.approx(expected, abs=0.2)
 
 
+def test_bias_tail_ripple_off_the_span_is_read():
+    # 30 % ripple at 8.6 GHz, 8.6 cycles in the 1 ns span; one mean leaves 1.1 % of it.
+    ripple = 1 + 0.3 * np.sin(2 * np.pi * 8.6e9 * TIME)
+    start, final, bounded = measure.reference_start(TIME, rising(3e-9, 2e-9, 2e-3) * ripple, 2e-9, floor=0.0,
+                                                    span=1e-9)
+    assert start == pytest.approx(1e-9 + 2 * 4.605e-9, abs=0.2e-9)
+    assert final == pytest.approx(2e-3, rel=0.002) and not bounded
+
+
 def test_bias_ripple_wider_than_the_band_needs_the_average():
     ripple = 1 + 0.3 * np.sin(2 * np.pi * 4e9 * TIME)
     current = rising(2.5e-9, 1e-9, 100e-6) * ripple

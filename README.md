@@ -94,7 +94,10 @@ stays within 0.6 dB of final at every corner (0.55 dB at ss_hot).
   worst-case passives. The VCO, LO buffer and core hold within 15 % of tt at the four corners
   and the seven crossings, the tightest being -14 % at ff, 1.08 V, 85 C with worst-case
   passives (`make crossings` on 4d694a6, `doc/crossings.rst`). The reference starts in 17.5 to
-  25.3 ns, over the 12 ns target.
+  25.3 ns, over the 12 ns target. Two cases of its review stay open in `signoff/pending`: at
+  ss, 1.2 V, -20 C with best-case passives, a point that no corner or crossing runs, the boost
+  stays on and the LO buffer and core draw 17 % over tt, and the reference has not been run
+  with mismatch.
 - At 1.08 V the mixer tail's current is set by the LO pair's on resistance rather than by
   IMIX, so the LO pair is 96 um wide and the tail holds within 13 % of tt at ss_hot and
   ss_cold (scratch copies of the bias bench on the extracted core).
