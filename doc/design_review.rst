@@ -205,9 +205,10 @@ test, and "open" a case that is not closed.
        and ss adds to every output branch what the blocks' mirrors lose to headroom there, and
        the reference's terms all scale as 1/R (DR5). The blocks hold within 15 % of tt at the
        four corners and the seven crossings. At 1.08 V the mixer tail's current is set by the
-       LO pair's on resistance, so the LO pair is 96 um wide and the tail holds within 13 % of
-       tt at the slow corners.
-     - bias bench at every corner and crossing (the mixer tail alone from scratch copies of it)
+       LO pair's on resistance, so the LO pair is 96 um wide. The tail alone is still -17.7 %
+       of tt at ss_cold and +19.0 % at ff_hot (open), while the core holds within 11 %.
+     - bias bench at every corner and crossing (the mixer tail alone from scratch copies of
+       it); open for the mixer tail alone
    * - DR17
      - The reference is a feedback loop with no stability shown.
      - medium

@@ -271,7 +271,7 @@ Driver replica mirror at 1.08 V
    against 0.54 V at dp. The low-supply boost on IDRV now makes up for it (7.24 mA at ss_hot
    and 7.28 mA at ss_cold against 7.19 mA at tt, scratch copies of the bias bench).
 
-Mixer tail in triode at ss_hot
+Mixer tail in triode at ss_hot (open)
    The mixer tail kept 0.13 V of Vds at ss_hot (0.25 V at tt), so it gave 17 % less current
    than at tt whatever the reference (4.25 against 5.15 mA). A tail twice as wide gave 0.1 mA
    more, and 60 % more on IMIX gave 0.2 mA, because at 1.08 V the LO pair's on resistance sets
@@ -279,7 +279,11 @@ Mixer tail in triode at ss_hot
    at every Vds (DIBL at L 0.2). The LO pair is now 96 um (two units of three fingers) and the
    tail is 68 fingers at L 0.13, which gives 4.66 mA at ss_hot (-12.1 %) and 4.64 mA at ss_cold
    (-12.4 %) against 5.30 mA at tt, with 0.14 and 0.11 V of Vds (scratch copies of the bias
-   bench on the extracted core).
+   bench on the extracted core, with the Vgs/R reference). With the Delta-Vgs/R reference the
+   same copies give 5.05 mA at tt, 4.35 mA at ss_hot (-13.9 %), 4.16 mA at ss_cold (-17.7 %)
+   and 6.01 mA at ff_hot (+19.0 %), where the L 0.13 tail gains with its 0.42 V of Vds. IMIX
+   is 92 to 96 uA at all four corners, so the spread comes from the tail's Vds. The core as a
+   whole holds within 11 %. Listed in signoff/pending.
 
 Wider LO pair and a lifted LO level
    A 128 um LO pair reached -11.4 % at ss_hot, but the LO swing there fell from 0.27 to 0.19 V

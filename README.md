@@ -100,8 +100,11 @@ records).
   stays on and the LO buffer and core draw 17 % over tt, and the reference has not been run
   with mismatch.
 - At 1.08 V the mixer tail's current is set by the LO pair's on resistance rather than by
-  IMIX, so the LO pair is 96 um wide and the tail holds within 13 % of tt at ss_hot and
-  ss_cold (scratch copies of the bias bench on the extracted core).
+  IMIX, so the LO pair is 96 um wide. With the Delta-Vgs/R reference the tail alone still
+  gives -13.9 % of tt at ss_hot, -17.7 % at ss_cold and +19.0 % at ff_hot, where at L 0.13 it
+  gains with its 0.42 V of Vds, while the core as a whole holds within 11 % (scratch copies of
+  the bias bench on the circuits of f2253ce, extracted core). This stays open in
+  `signoff/pending`.
 - The LFSR's D and DB drivers switch make-before-break and cross near VDD, so the quad
   never sees both data inputs low. Crossing at mid-supply, they starved the mixer tail at
   each data edge and left a 1.2 dB chip ripple at the slow corners (scratch burst run at
