@@ -1,11 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/gazmit.toml
 CORNER ?= tt
-BENCHES := varactor tuning bias stability carrier burst sleep logic
+BENCHES := varactor tuning bias stability carrier burst sleep logic model
 CROSSINGS := ff_low_hot_bcs ff_low_hot_wcs ff_low_cold_bcs ff_low_cold_wcs ss_hot_bcs ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := tuning bias stability logic burst
+MODEL_RUN := build/records/model_tt/spec/model/tt
+RECORDS := spectrum-period ook-20kbps ook-1mbps ook-10mbps
 
-.PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings $(BENCHES)
+.PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings spectra $(RECORDS) $(BENCHES)
 
 all: tables test
 
@@ -43,6 +45,20 @@ build/crossings/%.log: | extracted
 	-signoff sim crossings/gazmit.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
 		--out build/crossings/gazmit_$* > $@ 2>&1
 	-signoff sim crossings/core.toml core --corner $* -j 1 --out build/crossings/core_$* >> $@ 2>&1
+
+# RECORDS FROM THE MODEL
+# Outside CI. The model bench runs once at tt, and every record takes its block figures from that
+# run. Each record target prints its figures, and `make spectra` writes them all into doc/.
+
+$(MODEL_RUN)/model_blocks.json: | extracted
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/records/model_tt
+
+$(RECORDS): $(MODEL_RUN)/model_blocks.json
+	$(PYTHON) -m gazmit.records $(MODEL_RUN) --record $@
+
+spectra: $(MODEL_RUN)/model_blocks.json
+	$(PYTHON) -m gazmit.records $(MODEL_RUN) --out doc --name "the model bench at tt on $(shell git rev-parse --short HEAD)"
+	$(PYTHON) tools/plot_spectrum.py $(MODEL_RUN) doc/spectrum_tt.png --title "tt: 40 chips of the whole transmitter"
 
 # TESTS AND SIGN-OFF
 unit:

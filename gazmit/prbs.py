@@ -5,6 +5,7 @@ STAGES = 15
 TAPS = (14, 15)
 SEED = (1, 1, 1, 0, 1, 0, 0, 1, 1, 0, 0, 1, 0, 0, 1)  # stages 1 to 15
 ALL_ONES = (1,) * STAGES
+PERIOD = 2 ** STAGES - 1
 
 
 def shift(state):
