@@ -84,6 +84,12 @@ def held_data(folder, window=PHASOR_WINDOW):
     return carrier, envelopes["high"] * np.sqrt(2), gains["high"], gains["low"]
 
 
+def tank_common_mode(folder, window=PHASOR_WINDOW):
+    table = read_wrdata(folder / "model_high.txt", columns=["v(tankp)", "v(tankn)"])
+    common = (table["v(tankp)"] + table["v(tankn)"]) / 2
+    return measure.mean_between(table["time"], common, *window)
+
+
 def network(folder):
     table = read_wrdata(folder / "model_network.txt", columns=["h_re", "h_im"])
     return table["time"], table["h_re"] + 1j * table["h_im"]
@@ -146,7 +152,7 @@ def bench():
     vtune = trim["vtune_v"]
     for name in ("vtune_v", "trim_trials"):
         show(name, trim[name])
-    network_dc = run_deck("network", folder, header, netlist, {"vtune": vtune})
+    network_dc = run_deck("network", folder, header, netlist, {"tank_cm": tank_common_mode(folder)})
     for name in ("mixer_dc_v", "rfout_dc_v"):
         show(name, network_dc[name])
     blocks = blocks_from_records(folder)

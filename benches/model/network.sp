@@ -15,16 +15,18 @@ vd_in d_in 0 0
 xinv_d d d_in vctl 0 sg13g2_inv_1
 vdb_in db_in 0 {vdd}
 xinv_db db db_in vctl 0 sg13g2_inv_1
-vtune_in vtune_in 0 {vtune}
-rtune vtune_in vtune 1k
 
 * CELLS
+* The VCO and divider are left out: the operating point of their latches does not converge at
+* ss_cold, and the LO buffer's inputs are AC coupled, so the tank's DC only charges its caps.
 xenable en key eni enb kick rst rstb keyon keyoff vdd 0 enable
 xbias eni enb ivco ilo imix idrv vdd 0 bias
-xvco vtune eni enb kick ivco tankp tankn vdd 0 vco
+vtank tank 0 {tank_cm}
+xrtankp tank tankp 0 rppd w=1u l=1u
+xrtankn tank tankn 0 rppd w=1u l=1u
 xlo tankp tankn eni enb ilo lop lon vdd 0 lo_buffer
-xdiv tankp tankn rst eni enb ck vdd 0 divider
 xcore lop lon d db keyon keyoff eni enb imix idrv rfout vdd 0 core
+xvco_diode ivco ivco 0 0 sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; the VCO's mirror diode, so its branch keeps its level
 
 * ROUTING
 cw_tankp tankp 0 8f  ; tank to LO buffer and divider, 60 um of M5
@@ -33,7 +35,6 @@ cw_lop lop 0 6f  ; LO buffer to mixer, 50 um of M4
 cw_lon lon 0 6f
 cw_d d 0 10f  ; data to the mixer quad, 80 um of M3
 cw_db db 0 10f
-cck ck 0 120f  ; LFSR clock inputs and wire
 
 * OUTPUT LOAD
 xpad rfout bondpad
