@@ -4,8 +4,10 @@ CORNER ?= tt
 BENCHES := varactor tuning bias stability carrier burst sleep logic
 CROSSINGS := ff_low_hot_bcs ff_low_hot_wcs ff_low_cold_bcs ff_low_cold_wcs ss_hot_bcs ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := tuning bias stability logic burst
+TUNING_CORNERS := tt ss_hot ss_cold ff_hot
 
-.PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings $(BENCHES)
+.PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings $(BENCHES) \
+	tuning-curve $(TUNING_CORNERS:%=tuning-curve-%)
 
 all: tables test
 
@@ -43,6 +45,16 @@ build/crossings/%.log: | extracted
 	-signoff sim crossings/gazmit.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
 		--out build/crossings/gazmit_$* > $@ 2>&1
 	-signoff sim crossings/core.toml core --corner $* -j 1 --out build/crossings/core_$* >> $@ 2>&1
+
+# TUNING CURVE
+# Outside CI. Each corner is its own run of one ngspice thread, so `make -j 4 tuning-curve`
+# takes four cores, and the plot is drawn only when every corner gave all of its figures.
+tuning-curve: $(TUNING_CORNERS:%=tuning-curve-%)
+	$(PYTHON) tools/plot_tuning.py $(TUNING_CORNERS:%=build/records/tuning_curve_%) \
+		--csv doc/tuning_curve.csv --png doc/tuning_curve.png
+
+$(TUNING_CORNERS:%=tuning-curve-%): tuning-curve-%: | extracted
+	signoff sim records/gazmit.toml tuning_curve --corner $* --samples 0 -j 1 --out build/records/tuning_curve_$*
 
 # TESTS AND SIGN-OFF
 unit:
