@@ -6,8 +6,10 @@ CROSSINGS := ff_low_hot_bcs ff_low_hot_wcs ff_low_cold_bcs ff_low_cold_wcs ss_ho
 CROSSING_BENCHES := tuning bias stability logic burst
 MODEL_RUN := build/records/model_tt/spec/model/tt
 RECORDS := spectrum-period ook-20kbps ook-1mbps ook-10mbps
+TUNING_CORNERS := tt ss_hot ss_cold ff_hot
 
-.PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings spectra $(RECORDS) $(BENCHES)
+.PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings spectra $(RECORDS) \
+	$(BENCHES) tuning-curve $(TUNING_CORNERS:%=tuning-curve-%)
 
 all: tables test
 
@@ -59,6 +61,16 @@ $(RECORDS): $(MODEL_RUN)/model_blocks.json
 spectra: $(MODEL_RUN)/model_blocks.json
 	$(PYTHON) -m gazmit.records $(MODEL_RUN) --out doc --name "the model bench at tt on $(shell git rev-parse --short HEAD)"
 	$(PYTHON) tools/plot_spectrum.py $(MODEL_RUN) doc/spectrum_tt.png --title "tt: 40 chips of the whole transmitter"
+
+# TUNING CURVE
+# Outside CI. Each corner is its own run of one ngspice thread, so `make -j 4 tuning-curve`
+# takes four cores, and the plot is drawn only when every corner gave all of its figures.
+tuning-curve: $(TUNING_CORNERS:%=tuning-curve-%)
+	$(PYTHON) tools/plot_tuning.py $(TUNING_CORNERS:%=build/records/tuning_curve_%) \
+		--csv doc/tuning_curve.csv --png doc/tuning_curve.png
+
+$(TUNING_CORNERS:%=tuning-curve-%): tuning-curve-%: | extracted
+	signoff sim records/gazmit.toml tuning_curve --corner $* --samples 0 -j 1 --out build/records/tuning_curve_$*
 
 # TESTS AND SIGN-OFF
 unit:
