@@ -543,3 +543,25 @@ Band power window after a late wake-up
    at the wake-up, held 2 ns, so the burst gave no figures (make crossings). Those windows now
    start no later than chip 60. Read again from the same record, the burst gives 100 chips,
    -6.25 dBm and a wake-up of 109.7 ns there.
+
+Model
+-----
+
+Each entry was found by the model bench (`signoff sim signoff/gazmit.toml model`) while it was
+built.
+
+Network response from the whole carrier path at ss_cold
+   The first network deck held the VCO and the divider as well, at their enabled operating
+   point. At ss_cold that operating point failed ("Transient op failed, timestep too small"),
+   so the bench gave no figure there. The VCO's cross-coupled pairs and the divider's latches
+   have more than one DC solution, and neither lies on the path from the mixer to RFOUT. The
+   deck now holds the bias, the LO buffer with its inputs at the tank's common mode through
+   rppd, the core and its load, and a diode-connected NMOS of the VCO's mirror size on the
+   VCO's bias branch. At tt the response moved by under 0.01 dB (tilt over the band -2.003
+   against -2.007 dB), and the operating point converges at all four corners.
+
+Warnings read as failures
+   The bench first failed on every run at tt, because it took any line with "singular matrix"
+   as a simulation failure, and the PSP models warn so about their internal noise nodes in
+   every operating point. It now fails on ngspice's error lines, aborted runs and "timestep too
+   small" only, and on a non-zero exit.

@@ -11,7 +11,9 @@ from pathlib import Path
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot"]
 SOURCES = {"schematic": "schematic", "layout": "extracted core"}
 TRIMMED = [("burst", "vtune_v", "VTUNE for 4.00 GHz, burst trim", "V"),
-           ("burst", "carrier_ghz", "carrier over the chips", "GHz")]
+           ("burst", "carrier_ghz", "carrier over the chips", "GHz"),
+           ("model", "model_band_power_dbm", "band power of 40 chips, model", "dBm"),
+           ("model", "transistor_band_power_dbm", "band power of the same 40 chips, transistors", "dBm")]
 
 
 def worst(values, row):
@@ -34,7 +36,7 @@ def read_values(path, figures, netlists):
 def printed(run, bench, name, corner):
     """A figure that a bench's deck or post script printed as 'name = value' at one corner."""
     found = []
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = Path(run) / "spec" / bench / corner / log
         if path.is_file():
             found += re.findall(rf"^{name} = (\S+)$", path.read_text(errors="replace"), re.MULTILINE)
@@ -48,7 +50,8 @@ def source(runs, row):
         cells = Path(run) / "spec" / bench / "tt" / "cells.spice"
         if cells.is_file():
             text = cells.read_text(errors="replace")
-            return "schematic blocks, extracted core" if "extracted" in text else "schematic"
+            found = "schematic blocks, extracted core" if "extracted" in text else "schematic"
+            return f"model against {found}" if bench == "model" else found
     return None
 
 
@@ -63,7 +66,7 @@ def main():
     rows = []
     for path in args.limits:
         with open(path, "rb") as handle:
-            rows += tomllib.load(handle)["spec"]
+            rows += tomllib.load(handle).get("spec", [])
     figures = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
     for run in args.run:
