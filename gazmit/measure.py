@@ -91,12 +91,47 @@ def settle_time(ends, envelope, band_db=None, band_ratio=None, tail=10e-9, drift
     return float(ends[last_out[-1]]) if last_out.size else float(ends[0]), final
 
 
-def oscillator_start(time, differential, enable_at, window=1e-9, floor_peak=0.6):
-    """VCO start: last entry into 1 dB of the amplitude of the last 10 ns (DR11)."""
+def oscillator_start(time, differential, enable_at, window=1e-9, floor_peak=0.6, tail=10e-9):
+    """VCO start: last entry into 1 dB of the amplitude of the last 10 ns (DR11); returns (start, final, bounded).
+
+    An amplitude whose mean over the last 10 ns stays under the floor has not reached a working
+    swing inside the run, so the start is the run length after enable, a lower bound, with
+    bounded set. A growing, steady or dying amplitude is treated alike.
+    """
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    if time.ndim != 1 or differential.shape != time.shape or time.size < 16:
+        raise MeasureError("the record is garbled: time and signal differ in length or are too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(differential))):
+        raise MeasureError("the record is garbled: values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the record is garbled: time does not rise")
+    if not time[0] <= enable_at < time[-1]:
+        raise MeasureError("enable lies outside the record")
+    if time[-1] - enable_at < tail:
+        raise MeasureError("the record ends inside the settling window after enable")
+
     ends, rms = windowed_rms(time, differential, window)
     amplitude = rms * np.sqrt(2)
-    settled, final = settle_time(ends, amplitude, band_db=1.0, drift_db=0.1, floor=floor_peak)
-    return settled - enable_at, final
+    final_window = ends >= ends[-1] - tail
+    if np.count_nonzero(final_window) < 4:
+        raise MeasureError("record shorter than the settling window")
+    final = float(np.mean(amplitude[final_window]))
+    if final < floor_peak:
+        return float(time[-1] - enable_at), final, True
+    settled, final = settle_time(ends, amplitude, band_db=1.0, drift_db=0.1, floor=floor_peak, tail=tail)
+    return settled - enable_at, final, False
+
+
+def peak_amplitude(time, differential, start, stop):
+    """Peak amplitude of a sine from its RMS between start and stop."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 4:
+        raise MeasureError(f"too few points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    segment_time = time[keep]
+    segment = differential[keep]
+    mean_square = np.trapezoid(segment ** 2, segment_time) / (segment_time[-1] - segment_time[0])
+    return float(np.sqrt(2 * mean_square))
 
 
 def moving_mean(time, values, at, span):

@@ -43,6 +43,17 @@ def tail_vectors(table, count):
     return names
 
 
+def readable(name, bounded, function, *arguments):
+    """function(*arguments), or None in a run whose VCO never started, where the figure may not be readable."""
+    try:
+        return function(*arguments)
+    except MeasureError as error:
+        if not bounded:
+            raise
+        print(f"tuning: {name} not printed, because the amplitude is under its floor and {error}", file=sys.stderr)
+        return None
+
+
 # BENCHES
 
 def tuning(args):
@@ -50,33 +61,54 @@ def tuning(args):
 
     The 45 ns runs at VTUNE 0.2 and 1.0 V give the range, the start and the settling time of
     the frequency (within 0.5 % of the mean over the last 10 ns); the 24 ns runs at 0.4 and
-    0.8 V give the frequency over their last 5 ns.
+    0.8 V give the frequency over their last 5 ns. A run whose amplitude ends under the floor
+    gives the run length after enable as its start, a lower bound, and only the frequencies
+    that can still be read in it. f_low_ghz and f_high_ghz need both ends.
     """
     run = folder(args)
     figures = {}
     frequencies = []
     starts = []
-    for label, tag in (("low", "02"), ("high", "10")):
+    for label, tag, vtune in (("low", "02", 0.2), ("high", "10", 1.0)):
         table = read_wrdata(run / f"tuning_{label}.txt")
         names = tail_vectors(table, 2)
         time = table["time"]
         tank = table[names[0]] - table[names[1]]
         at = enable_at(table, args)
-        frequencies.append(measure.frequency(time, tank, time[-1] - 10e-9, time[-1]))
-        start, amplitude = measure.oscillator_start(time, tank, at, floor_peak=args.floor_v)
-        settled, _ = measure.frequency_settle(time, tank, at)
+        start, amplitude, bounded = measure.oscillator_start(time, tank, at, floor_peak=args.floor_v)
+        if bounded:
+            print(f"tuning: at VTUNE {vtune:.1f} V the amplitude ends at {amplitude:.3g} V, under its floor of "
+                  f"{args.floor_v:.3g} V, so the VCO never reached a working amplitude inside the run; start_ns "
+                  f"is the run length after enable, a lower bound", file=sys.stderr)
+        frequency = readable(f"f_vtune_{label}_ghz", bounded, measure.frequency, time, tank, time[-1] - 10e-9,
+                             time[-1])
+        settling = readable(f"f_settle_vtune{tag}_ns", bounded, measure.frequency_settle, time, tank, at)
         starts.append(start)
-        figures[f"f_vtune_{label}_ghz"] = frequencies[-1] / 1e9
+        frequencies.append(frequency)
+        if frequency is not None:
+            figures[f"f_vtune_{label}_ghz"] = frequency / 1e9
         figures[f"amplitude_{label}_v"] = amplitude
-        figures[f"f_settle_vtune{tag}_ns"] = settled * 1e9
+        if settling is not None:
+            figures[f"f_settle_vtune{tag}_ns"] = settling[0] * 1e9
+
+    # SHORT RUNS
     for tag in ("04", "08"):
         table = read_wrdata(run / f"tuning_v{tag}.txt")
         names = tail_vectors(table, 2)
         time = table["time"]
         tank = table[names[0]] - table[names[1]]
-        figures[f"f_vtune{tag}_ghz"] = measure.frequency(time, tank, time[-1] - 5e-9, time[-1]) / 1e9
-    figures["f_low_ghz"] = min(frequencies) / 1e9
-    figures["f_high_ghz"] = max(frequencies) / 1e9
+        begin = time[-1] - 5e-9
+        bounded = measure.peak_amplitude(time, tank, begin, time[-1]) < args.floor_v
+        frequency = readable(f"f_vtune{tag}_ghz", bounded, measure.frequency, time, tank, begin, time[-1])
+        if frequency is not None:
+            figures[f"f_vtune{tag}_ghz"] = frequency / 1e9
+
+    if None in frequencies:
+        print("tuning: f_low_ghz and f_high_ghz not printed, because they need the frequency at both ends",
+              file=sys.stderr)
+    else:
+        figures["f_low_ghz"] = min(frequencies) / 1e9
+        figures["f_high_ghz"] = max(frequencies) / 1e9
     figures["start_ns"] = max(starts) * 1e9
     return figures
 

@@ -82,15 +82,26 @@ def test_tuning_orders_low_and_high_whichever_run_they_come_from(tmp_path, capsy
     assert figures["f_high_ghz"] == pytest.approx(4.25, abs=0.002)
 
 
-def test_decaying_ring_fails(tmp_path, capsys):
+def test_decaying_ring_gives_the_run_length_as_a_lower_bound(tmp_path, capsys):
+    # Enable crosses its mid level at 1.999 ns and the record ends at 44.998 ns.
     decay = 2 * np.exp(-np.maximum(TIME - 3e-9, 0) / 8e-9)
     code, figures, err = run_tuning(tmp_path, capsys, (decay, 4e9), (rising(3e-9, 1e-9), 4e9))
-    assert code != 0 and not figures
+    assert code == 0
+    assert figures["start_ns"] == pytest.approx(43.0, abs=0.01)
+    assert figures["amplitude_low_v"] < 0.1
+    assert "VTUNE 0.2 V" in err and "lower bound" in err
 
 
-def test_flat_tank_fails(tmp_path, capsys):
-    code, figures, err = run_tuning(tmp_path, capsys, (np.zeros_like(TIME), 4e9), (rising(3e-9, 1e-9), 4e9))
-    assert code != 0 and not figures
+def test_flat_tank_gives_the_lower_bound_and_the_other_frequency(tmp_path, capsys):
+    code, figures, err = run_tuning(tmp_path, capsys, (np.zeros_like(TIME), 4e9), (rising(3e-9, 1e-9), 3.7e9))
+    assert code == 0
+    assert figures["start_ns"] == pytest.approx(43.0, abs=0.01)
+    assert figures["amplitude_low_v"] == 0.0
+    assert figures["f_vtune_high_ghz"] == pytest.approx(3.7, abs=0.002)
+    assert figures["amplitude_high_v"] == pytest.approx(1.0, rel=0.01)
+    for name in ("f_vtune_low_ghz", "f_settle_vtune02_ns", "f_low_ghz", "f_high_ghz"):
+        assert name not in figures
+    assert "lower bound" in err and "need the frequency at both ends" in err
 
 
 def test_still_rising_tank_fails(tmp_path, capsys):
@@ -98,9 +109,130 @@ def test_still_rising_tank_fails(tmp_path, capsys):
     assert code != 0 and "moving" in err
 
 
-def test_small_swing_under_the_floor_fails(tmp_path, capsys):
-    code, figures, err = run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9, 0.4), 4e9), (rising(3e-9, 1e-9), 4e9))
-    assert code != 0 and "floor" in err
+def test_small_swing_under_the_floor_gives_the_lower_bound_and_its_frequencies(tmp_path, capsys):
+    code, figures, err = run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9, 0.4), 4.3e9), (rising(3e-9, 1e-9), 3.7e9))
+    assert code == 0
+    assert figures["start_ns"] == pytest.approx(43.0, abs=0.01)
+    assert figures["amplitude_low_v"] == pytest.approx(0.4, rel=0.01)
+    assert figures["f_low_ghz"] == pytest.approx(3.7, abs=0.002)
+    assert figures["f_high_ghz"] == pytest.approx(4.3, abs=0.002)
+    assert 1.0 <= figures["f_settle_vtune02_ns"] <= 1.3
+    assert "floor" in err and "lower bound" in err
+
+
+def test_both_ends_under_the_floor_give_the_lower_bound(tmp_path, capsys):
+    # A VCO with too little tail current: steady at 0.47 V at one end, still growing at 0.1 V at the other.
+    growing = 0.1 * np.exp(np.minimum(TIME - 45e-9, 0) / 20e-9) * (TIME > 3e-9)
+    code, figures, err = run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9, 0.47), 4.7e9), (growing, 3.5e9))
+    assert code == 0
+    assert figures["start_ns"] == pytest.approx(43.0, abs=0.01)
+    assert figures["amplitude_low_v"] == pytest.approx(0.47, rel=0.01)
+    assert 0.07 < figures["amplitude_high_v"] < 0.1
+    assert figures["f_low_ghz"] == pytest.approx(3.5, abs=0.002)
+    assert figures["f_high_ghz"] == pytest.approx(4.7, abs=0.002)
+    assert "VTUNE 0.2 V" in err and "VTUNE 1.0 V" in err
+
+
+def test_just_under_and_just_over_the_floor(tmp_path, capsys):
+    code, figures, err = run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9, 0.58), 4e9), (rising(3e-9, 1e-9), 4e9))
+    assert code == 0 and figures["start_ns"] == pytest.approx(43.0, abs=0.01) and "lower bound" in err
+    code, figures, err = run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9, 0.62), 4e9), (rising(3e-9, 1e-9), 4e9))
+    # 1 dB under final is crossed at 5.2 ns, and the window from 5 to 6 ns is already inside the
+    # band, so the last window outside ends at 5 ns, 3.0 ns after enable.
+    assert code == 0 and figures["start_ns"] == pytest.approx(3.0, abs=0.01) and "lower bound" not in err
+
+
+def test_lower_bound_follows_the_run_length(tmp_path, capsys):
+    short = TIME < 35e-9
+    en = np.where(TIME[short] < 2e-9, 0.0, 1.2)
+    for label, amplitude in (("low", 0.3), ("high", 1.0)):
+        carrier = 0.5 * rising(3e-9, 1e-9, amplitude)[short] * np.cos(2 * np.pi * 4e9 * TIME[short])
+        write_wrdata(tmp_path / f"tuning_{label}.txt", TIME[short],
+                     {"v(en)": en, "v(outp)": 0.6 + carrier, "v(outn)": 0.6 - carrier})
+    write_short_runs(tmp_path)
+    assert post.main(["tuning", "--dir", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["start_ns"]) == pytest.approx(33.0, abs=0.01)
+
+
+def test_oscillator_start_of_a_normal_start_is_kept():
+    # 1 dB under final (0.891 of it) is reached 2.2 time constants after the start, at 6.2 ns.
+    # The last 1 ns window under it ends at 6 ns, 4 ns after enable.
+    differential = rising(4e-9, 1e-9, 0.9) * np.cos(2 * np.pi * 4e9 * TIME)
+    start, final, bounded = measure.oscillator_start(TIME, differential, 2e-9)
+    assert not bounded
+    assert final == pytest.approx(0.9, rel=0.01)
+    assert start == pytest.approx(4.0e-9, abs=0.01e-9)
+
+
+def test_oscillator_start_under_the_floor_is_bounded():
+    differential = rising(3e-9, 1e-9, 0.45) * np.cos(2 * np.pi * 4e9 * TIME)
+    start, final, bounded = measure.oscillator_start(TIME, differential, 2e-9)
+    assert bounded
+    assert start == pytest.approx(TIME[-1] - 2e-9)
+    assert final == pytest.approx(0.45, rel=0.01)
+
+
+def test_oscillator_start_of_a_garbled_record_fails():
+    differential = rising(3e-9, 1e-9, 0.45) * np.cos(2 * np.pi * 4e9 * TIME)
+    broken = differential.copy()
+    broken[1000] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.oscillator_start(TIME, broken, 2e-9)
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.oscillator_start(TIME, differential[:-5], 2e-9)
+    with pytest.raises(MeasureError, match="time does not rise"):
+        measure.oscillator_start(TIME[::-1], differential, 2e-9)
+    with pytest.raises(MeasureError, match="enable"):
+        measure.oscillator_start(TIME, differential, 50e-9)
+    with pytest.raises(MeasureError, match="settling window"):
+        measure.oscillator_start(TIME[TIME < 8e-9], differential[TIME < 8e-9], 2e-9)
+
+
+def test_peak_amplitude_of_a_sine():
+    signal = 0.3 * np.sin(2 * np.pi * 4e9 * TIME)
+    assert measure.peak_amplitude(TIME, signal, 20e-9, 25e-9) == pytest.approx(0.3, rel=0.005)
+    with pytest.raises(MeasureError):
+        measure.peak_amplitude(TIME, signal, 50e-9, 55e-9)
+
+
+def test_garbled_or_missing_record_fails_when_the_vco_never_starts(tmp_path, capsys):
+    code, figures, _ = run_tuning(tmp_path, capsys, (np.zeros_like(TIME), 4e9), (np.zeros_like(TIME), 4e9))
+    assert code == 0 and figures["start_ns"] == pytest.approx(43.0, abs=0.01)
+    (tmp_path / "tuning_v08.txt").unlink()
+    assert post.main(["tuning", "--dir", str(tmp_path)]) != 0
+    out = capsys.readouterr()
+    assert not out.out and "no such file" in out.err
+    write_short_runs(tmp_path)
+    rows = "".join(f"{index}e-9 1.2 0.6 0.6\n" for index in range(12))
+    (tmp_path / "tuning_low.txt").write_text("time v(en) v(outp) v(outn)\n" + rows + "13e-9 1.2 0.6 nan?\n")
+    assert post.main(["tuning", "--dir", str(tmp_path)]) != 0
+    out = capsys.readouterr()
+    assert not out.out and "not a number" in out.err
+
+
+def test_short_run_under_the_floor_omits_its_frequency(tmp_path, capsys):
+    code, figures, err = run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9), 4.3e9), (rising(3e-9, 1e-9), 3.7e9))
+    assert code == 0 and "f_vtune04_ghz" in figures
+    carrier = np.zeros_like(SHORT)
+    write_wrdata(tmp_path / "tuning_v04.txt", SHORT,
+                 {"v(en)": np.where(SHORT < 2e-9, 0.0, 1.2), "v(outp)": 0.6 + carrier, "v(outn)": 0.6 - carrier})
+    assert post.main(["tuning", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.out.splitlines())
+    assert "f_vtune04_ghz" not in figures and float(figures["f_vtune08_ghz"]) == pytest.approx(3.9, abs=0.002)
+    assert float(figures["start_ns"]) < 10 and "f_vtune04_ghz not printed" in out.err
+
+
+def test_short_run_that_cannot_be_read_at_a_working_amplitude_fails(tmp_path, capsys):
+    # 0.3 GHz gives one rising crossing in the last 5 ns, at an amplitude well over the floor.
+    slow = 0.5 * np.cos(2 * np.pi * 0.3e9 * SHORT)
+    run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9), 4.3e9), (rising(3e-9, 1e-9), 3.7e9))
+    write_wrdata(tmp_path / "tuning_v04.txt", SHORT,
+                 {"v(en)": np.where(SHORT < 2e-9, 0.0, 1.2), "v(outp)": 0.6 + slow, "v(outn)": 0.6 - slow})
+    assert post.main(["tuning", "--dir", str(tmp_path)]) != 0
+    out = capsys.readouterr()
+    assert not out.out and "zero crossings" in out.err
 
 
 def run_bias(tmp_path, capsys, reference, tails=(), design_ua=100):
