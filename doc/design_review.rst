@@ -34,7 +34,8 @@ test, and "open" a case that is not closed.
      - The divider leaves reset only after the VCO swing is full, through an rppd and cap_cmim
        release delay in the enable cell: 11.2, 13.6, 13.1 and 10.2 ns after EN at tt, ss_hot,
        ss_cold and ff_hot, against VCO starts of 7.9, 11.9, 10.9 and 6.9 ns.
-     - rows chips_typical and chips; later: the planted fault that cuts the VCO tail to 30 %
+     - rows chips_typical and chips; the planted fault vco_tail (the VCO tail cut to 30 %) is
+       aimed at vco_start, and its burst is recorded in ``doc/failures.rst`` (Planted faults)
    * - DR3
      - With the varactor bias referred to the tank common mode, and the thick-oxide varactor,
        the tuning range cannot cover 3.8 to 4.2 GHz at every corner.
@@ -110,7 +111,9 @@ test, and "open" a case that is not closed.
      - 45 ns runs, last entry into the band, a floor, and a drift limit over the last 10 ns.
      - ``tests/test_startup.py`` (decaying ring, flat tank, still rising, under the floor);
        the planted fault that leaves out the bias start-up devices (the reference stays off and
-       bias_start reads the run length as a lower bound); later: the VCO tail fault
+       bias_start reads the run length as a lower bound); the planted fault vco_tail (the VCO
+       ends under its 0.6 V floor at VTUNE 1.0 V at every corner, and vco_start reads the run
+       length, 42.9 ns, as a lower bound)
    * - DR12
      - The kit's bondpad subcircuit is empty, so the output pole misses the pad.
      - low
