@@ -48,7 +48,7 @@ cw_q Q VSS 1.5f  ; wire, 15 um of M2 to the next stage
 .ends lfsr_stage_zero
 
 .subckt lfsr CK RST D DB VDD VSS
-xrbp rstb RST VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives eight 0.5 um set devices
+xrbp rstb RST VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives seven 0.5 um set devices
 xrbn rstb RST VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half of xrbp
 
 * FEEDBACK, stage 14 xor stage 15
@@ -62,7 +62,7 @@ xxn3 d1 o14 xc VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xxn4 xc q15b VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; same as xn1
 
 * SHIFT REGISTER, seed 111010011001001
-xs1 d1 CK RST rstb q1 o1 VDD VSS lfsr_stage_one
+xs1 d1 CK rst1 rst1b q1 o1 VDD VSS lfsr_stage_one
 xs2 q1 CK RST rstb q2 o2 VDD VSS lfsr_stage_one
 xs3 q2 CK RST rstb q3 o3 VDD VSS lfsr_stage_one
 xs4 q3 CK RST rstb q4 o4 VDD VSS lfsr_stage_zero
@@ -80,6 +80,34 @@ xs15 q14 CK RST rstb q15 o15 VDD VSS lfsr_stage_one
 * Stage 15 is built twice. The copy takes the complement of stage 14 and holds
 * the complement of the seed bit, so D and DB come from matched paths.
 xs15b o14 CK RST rstb q15b o15b VDD VSS lfsr_stage_zero
+
+* LOCK-UP ESCAPE
+* A slow supply ramp can leave every stage at 0, and the XOR then feeds 0 back for good.
+* z rises only while every stage is low, and rst1 then sets stage 1 as the seed load does.
+* The load of z is weak, so z takes 1.9 to 3.3 ns to reach mid-supply and stays under 30 mV
+* while a single 1 shifts along the register. The load's gate is RST to keep it off in sleep.
+xzl z RST VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak load, 1.5 uA at ss_hot to 3.5 uA at ff_hot into z at 0.4 V
+xz1 z q1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, any high stage holds z low
+xz2 z q2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz3 z q3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz4 z q4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz5 z q5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz6 z q6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz7 z q7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz8 z q8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz9 z q9 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz10 z q10 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz11 z q11 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz12 z q12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz13 z q13 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz14 z q14 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xz15 z q15 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1
+xnorp1 norp RST VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NOR of RST and z, drives one 0.5 um set device
+xnorp2 rst1b z norp VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; same as xnorp1
+xnorn1 rst1b RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; each input alone pulls rst1b low
+xnorn2 rst1b z VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; same as xnorn1
+xrst1p rst1 rst1b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives one 0.5 um reset hold device
+xrst1n rst1 rst1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; half of xrst1p
 
 * OUTPUT DRIVERS
 * The quad must never see D and DB low together, because the mixer tail then starves and
@@ -107,6 +135,10 @@ cw_xa xa VSS 0.3f  ; wire, M1 stub
 cw_xb xb VSS 0.2f  ; wire, M1 stub
 cw_xc xc VSS 0.2f  ; wire, M1 stub
 cw_d1 d1 VSS 2f  ; wire, 20 um of M2 back to stage 1
+cw_z z VSS 4f  ; wire, 40 um of M2 along the register, each detector NMOS at its stage's Q wire
+cw_norp norp VSS 0.2f  ; wire, M1 stub
+cw_rst1 rst1 VSS 0.5f  ; wire, 6 um of M1 to stage 1
+cw_rst1b rst1b VSS 0.5f  ; wire, 6 um of M1 to stage 1
 cw_o14 o14 VSS 1f  ; wire, 10 um of M2
 cw_da da VSS 0.5f  ; wire, 6 um of M1
 cw_dbb dbb VSS 0.5f  ; wire, 6 um of M1

@@ -409,3 +409,35 @@ def frequency_settle(time, signal, enable_at, tolerance=0.005, tail=10e-9):
     last_out = np.nonzero(outside)[0]
     settled = ends[last_out[-1]] if last_out.size else edges[0]
     return float(settled - enable_at), float(final)
+
+
+# LOCK-UP ESCAPE
+
+def lockup_escape(chips, taps=(14, 15), least_run=45):
+    """First chip of the run that holds the LFSR recurrence through the end of the stream; returns (index, run).
+
+    The run starts at the first chip whose 15-chip window is not all zero and after which every chip
+    is the XOR of the chips 14 and 15 before it, so the register is on the sequence from that chip.
+    Zeros ahead of a run belong to it wherever the sequence itself holds them there. Fails on a
+    stream that is not 0 and 1, one that never leaves all zeros, or a run shorter than least_run.
+    """
+    chips = np.asarray(chips)
+    span = max(taps)
+    if chips.ndim != 1 or chips.size <= span or not np.all(np.isin(chips, (0, 1))):
+        raise MeasureError(f"expected a stream of more than {span} chips of 0 and 1")
+    chips = chips.astype(int)
+    if not chips.any():
+        raise MeasureError("the output never leaves all zeros")
+
+    expected = chips[span - taps[0]:chips.size - taps[0]] ^ chips[:chips.size - span]
+    misses = np.nonzero(chips[span:] != expected)[0] + span
+    start = int(misses[-1]) - span + 1 if misses.size else 0
+    ones = np.nonzero(chips[start:])[0]
+    if ones.size == 0:
+        raise MeasureError(f"the output stays all zero from chip {start}")
+    escape = max(start, start + int(ones[0]) - span + 1)
+
+    run = chips.size - escape
+    if run < least_run:
+        raise MeasureError(f"only {run} chips follow the escape at chip {escape}, fewer than {least_run}")
+    return escape, run

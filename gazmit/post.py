@@ -194,6 +194,27 @@ def logic(args):
     }
 
 
+def lockup(args):
+    """Chips from the first clock edge until the register, started all-zero, runs the sequence.
+
+    Chip k is the output in the period after clock edge k, delayed by the clock-to-data latency.
+    """
+    table = read_wrdata(folder(args) / "lockup.txt", columns=["v(ck)", "v(d)", "v(db)"])
+    time = table["time"]
+    edges, period = measure.chip_edges(time, table["v(ck)"], after=time[0])
+    latency = measure.clock_to_data(time, edges, table["v(d)"], period)
+    edges = edges[edges + latency + period <= time[-1]]
+    data = measure.chip_levels(time, table["v(d)"], edges + period, period, latency)
+    complement = measure.chip_levels(time, table["v(db)"], edges + period, period, latency)
+    escape, run = measure.lockup_escape(data)
+    return {
+        "escape_chips": escape,
+        "sequence_chips": run,
+        "db_errors": int(np.count_nonzero(data == complement)),
+        "clock_to_data_ns": latency * 1e9,
+    }
+
+
 def sleep(args):
     table = read_wrdata(folder(args) / "sleep.txt", columns=["v(en)", "isup"])
     time = table["time"]
@@ -240,7 +261,7 @@ def stability(args):
 
 
 BENCHES = {"tuning": tuning, "bias": bias, "stability": stability, "carrier": carrier, "burst": burst,
-           "logic": logic, "sleep": sleep, "core": core}
+           "logic": logic, "lockup": lockup, "sleep": sleep, "core": core}
 
 
 def main(argv=None):
