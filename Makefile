@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/gazmit.toml
 CORNER ?= tt
-BENCHES := varactor tuning bias stability carrier burst sleep logic model
+BENCHES := varactor tuning bias stability carrier burst sleep logic lockup model
 CROSSINGS := ff_low_hot_bcs ff_low_hot_wcs ff_low_cold_bcs ff_low_cold_wcs ss_hot_bcs ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := tuning bias stability logic burst
 MODEL_RUN := build/records/model_tt/spec/model/tt
