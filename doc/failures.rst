@@ -366,6 +366,21 @@ Chip envelope ripple at the slow corners
    envelope holds within 0.5 dB from the first chip (scratch run at ss_hot, 40 ns). The burst
    then wakes in 14.1 ns at ss_hot and 13.7 ns at ss_cold.
 
+Lock-up bench clock from one kit inverter
+   The first lock-up bench drove the register's clock from a single sg13g2_inv_1, which swung
+   CK only between about 0.1 and 0.7 V at 1 GHz into the fifteen stages and their wire, so
+   the stages raced through and D rose at 6 ns from the all-zero state. The clock now comes
+   through an sg13g2_inv_1 and an sg13g2_inv_8, a little weaker than the divider's output
+   stage.
+
+Lock-up bench CPU time
+   At the configuration's numerics (gear, reltol 1e-4, 5 ps steps) 100 ns of the lock-up bench
+   took 196 s of CPU. With the trapezoidal rule, reltol 1e-3 and solver steps up to 30 ps,
+   resampled to 5 ps by linearize, 66 ns take 27 to 31 s, and at ss_hot the chips were the
+   same, CK to D within 0.5 ps and the detector's mid-supply crossing within 8 ps of the
+   reference settings. ``.option interp`` in place of linearize filled the record with values
+   of hundreds of volts at that step, so it is not used.
+
 Core layout
 -----------
 
@@ -543,6 +558,14 @@ Band power window after a late wake-up
    at the wake-up, held 2 ns, so the burst gave no figures (make crossings). Those windows now
    start no later than chip 60. Read again from the same record, the burst gives 100 chips,
    -6.25 dBm and a wake-up of 109.7 ns there.
+
+VCO start that gave no figure under its floor
+   With the VCO tail cut to 30 % (the planted fault vco_tail) the tuning bench's post printed
+   no figure at tt, because the amplitude ended at 0.47 V, under the 0.6 V floor, and the
+   start measure raised an error. A run with no figure is no catch. The start is now the run
+   length after enable, a lower bound, whenever the amplitude ends under the floor, as the bias
+   bench does for a reference that never starts, and the frequencies that can still be read
+   are printed. The fault now reads 42.9 ns at every corner.
 
 Model
 -----
