@@ -283,6 +283,9 @@ test, and "open" a case that is not closed.
      - A slow supply ramp with EN high leaves the LFSR off its seed, and nothing escapes the
        all-zero state.
      - medium
-     - Not built yet: a lock-up escape in the LFSR and a datasheet condition on EN during the
-       supply ramp.
-     - later: a bench that starts the register from all zeros; listed in signoff/pending
+     - A pseudo-NMOS NOR of the fifteen stages, with a weak load that is off while RST is high,
+       sets stage 1 through its own reset when every stage is low. The datasheet asks for EN low
+       while VDD ramps and states what the core does with EN high.
+     - the lockup bench and the project's row lockup_escape (at most 6 chips) at every corner:
+       1 to 3 chips at the corners and at the seven crossings, 3 in three mismatch samples at
+       ss_hot; ``tests/test_lockup.py``

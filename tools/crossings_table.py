@@ -26,6 +26,7 @@ FIGURES = {
     "bias": ["start_ns", "reference_ua", "i_vco_ma", "i_lo_ma", "i_core_ma"],
     "stability": ["bias_phase_margin_deg"],
     "logic": ["chips_matched", "db_errors"],
+    "lockup": ["escape_chips", "sequence_chips"],
     "burst": ["vtune_v", "chips_matched", "wake_ns", "band_power_dbm", "power_mw", "f_settle_ns"],
     "core": ["on_off_db"],
 }

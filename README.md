@@ -24,7 +24,9 @@ Every block is a hand-written SPICE subcircuit in `cells/`, sized from gm/ID and
 tables that `make tables` generates with ngspice. The top level `cells/transmitter.spice`
 wires the blocks together (see `doc/blocks.rst` for ports and nets). The core (mixer, key
 switch and driver) is drawn by `tools/layout_core.py` and simulated from its extraction in
-every bench that holds it. The VCO, divider, LFSR, bias and enable stay schematic.
+every bench that holds it. The VCO, divider, LFSR, bias and enable stay schematic. A Python
+model (`gazmit/model.py`) predicts the output spectrum from block figures, and
+[`doc/datasheet.rst`](doc/datasheet.rst) is the datasheet for the engineer who integrates the core.
 
 ## Results
 
@@ -105,6 +107,13 @@ records).
   gains with its 0.42 V of Vds, while the core as a whole holds within 11 % (scratch copies of
   the bias bench on the circuits of f2253ce, extracted core). This stays open in
   `signoff/pending`.
+- The LFSR escapes the all-zero state, where x^15 + x^14 + 1 would hold for ever and send an
+  unspread carrier. A pseudo-NMOS NOR of the fifteen stages, whose weak load is off while RST
+  is high, rises only when every stage is low, and then sets stage 1 through its own reset as
+  the seed load does. Its slow rise (1.9 to 3.3 ns to mid-supply) filters the short all-low
+  instants when a single 1 moves along the register, and the normal sequence never holds 15
+  zeros, so it is untouched. The lock-up bench starts the register from all zeros and reads
+  the sequence running after 1 to 3 chips over the corners (row lockup_escape, at most 6).
 - The LFSR's D and DB drivers switch make-before-break and cross near VDD, so the quad
   never sees both data inputs low. Crossing at mid-supply, they starved the mixer tail at
   each data edge and left a 1.2 dB chip ripple at the slow corners (scratch burst run at
@@ -126,6 +135,61 @@ records).
 
 `doc/core_layout.png` is drawn by `tools/plot_layout.py` from `make layout` (386 by 150 um).
 
+## Model
+
+The model takes the output to be the BPSK spectrum of the actual chip sequence at the carrier
+f0, with chips at f0/4, shaped by the output network:
+
+    V(f) = H(f)/H(f0) / 2 * P(f - f0) * [a D(b, f - f0) + c D(|b|, f - f0)]
+
+where P is one rectangular chip, D(b, nu) = sum of b_k exp(-j 2 pi nu k Tc) over the chips b_k
+= +-1 (0 while keyed off), a = A_vco (g_high - g_low) / 2 is the chip amplitude and
+c = A_vco (g_high + g_low) / 2 the leaked carrier. Band power is 2 / (T R) times the integral
+of |V|^2 over 3.5 to 4.5 GHz, and the bandwidth is the span of the outermost points within
+10 dB of the peak. One FFT of the chip sequence gives D on a grid of 1/(8T) about the carrier.
+
+The model bench (`gazmit/model_bench.py`, decks in `benches/model/`) is one command bench that
+runs its blocks through the corner's header and netlist:
+
+1. the VCO with its real loads (LO buffer, divider, core with the data held), VTUNE trimmed to
+   4.00 GHz within 0.25 %, then the same run with the data held low: f0, the VCO amplitude
+   A_vco and the core's gains g_high and g_low, each the RFOUT phasor over the VCO's in the
+   last 4 ns of a 25 ns run;
+2. an AC run of the extracted core at its enabled operating point, a differential test current
+   at the mixer outputs, read at RFOUT over 2 to 6 GHz: H(f);
+3. the model, for chips 1 to 100, for the full 32,767-chip period (bandwidth_ghz) and for the
+   window below;
+4. the whole transmitter at the same VTUNE for 64 ns: the transistors' band power over the first
+   40 whole chips that start 20 ns or more after EN, after checking every chip up to the
+   window's end against the reference. band_error_db compares the model for exactly those
+   chips.
+
+{{MODEL_RESULTS}}
+
+Records too long for CI use the model with the block figures of one model bench run at tt:
+the full period and OOK at 20 kbps, 1 Mbps and 10 Mbps, with EN following the data so that
+every burst restarts from the seed. `make spectrum-period`, `make ook-20kbps`, `make ook-1mbps`
+and `make ook-10mbps` print one each, and `make spectra` writes them all into
+[`doc/spectra.rst`](doc/spectra.rst) with their spectra.
+
+## Planted faults
+
+Each is a patch in `tests/faults/` that sign-off applies to a copy of the project.
+
+| Fault | Slip | Fails | Caught with |
+|---|---|---|---|
+| lfsr_tap | feedback from stage 13 instead of 14 | chips_typical | {{FAULT_LFSR}} |
+| bias_startup | the bias start-up devices left out | bias_start | {{FAULT_BIAS}} |
+| vco_tail | the VCO tail drawn with 18 fingers instead of 60 (30 %) | vco_start | {{FAULT_VCO}} |
+| core_via | a via stack left out on the mixer's negative output | lvs of the core | {{FAULT_VIA}} |
+
+The VCO tail fault also moves the model. The model bench at tt on the faulted copy (scratch run
+of commit 910f528) trimmed VTUNE to 0.621 V, read the VCO at 0.307 V against 0.853 V, and
+predicted -8.18 dBm for its 40 chips against -5.80 dBm without the fault. The transistors gave
+-8.51 dBm (-5.99 dBm), so the model still agreed within 0.32 dB. The faulted burst at tt still
+matched 100 chips, with -8.56 dBm of band power and a wake-up of 16.6 ns, so only vco_start
+catches it.
+
 ## Running
 
 The main job, one burst of the whole transmitter at the typical corner with VTUNE trimmed to
@@ -143,6 +207,8 @@ whole sign-off run of both configurations over every corner and mismatch sample:
 into `build/gds/`, `make tables` writes the sizing tables into `build/tables/`, and
 `make -j 7 crossings` runs the shortest bench of each block and the burst at the seven
 crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst`.
+`make -j 4 tuning-curve` steps VTUNE over 0.2 to 1.0 V at the four corners, outside CI, and
+draws `doc/tuning_curve.png`, and `make spectra` writes the model's long records (see Model).
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make tables` and
 `make test`, and prints its wall and CPU time. The clean-clone run of f2253ce took 1466 s of
 wall time on 8 cores and 160.6 core-minutes of CPU time, inside the budget of 200, so a 2-core
@@ -174,6 +240,9 @@ cannot cover 3.8 to 4.2 GHz. The tables of all three at every corner are in
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with electrical characteristics over the corners,
+  timing, power-up and application notes
+- `doc/spectra.rst`: the model's long records, generated by `make spectra`
 - `doc/blocks.rst`: ports, top-level nets and timing conventions of every block
 - `doc/design_review.rst`: the plan review, each case with its fix and the test that covers it
 - `doc/varactor.rst`: the varactor C-V tables and the choice
