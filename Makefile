@@ -3,7 +3,7 @@ CONFIG := signoff/gazmit.toml
 CORNER ?= tt
 BENCHES := varactor tuning bias stability carrier burst sleep logic lockup model
 CROSSINGS := ff_low_hot_bcs ff_low_hot_wcs ff_low_cold_bcs ff_low_cold_wcs ss_hot_bcs ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := tuning bias stability logic lockup burst
+CROSSING_BENCHES := tuning tuning_curve bias stability logic lockup burst
 MODEL_RUN := build/records/model_tt/spec/model/tt
 RECORDS := spectrum-period ook-20kbps ook-1mbps ook-10mbps
 TUNING_CORNERS := tt ss_hot ss_cold ff_hot
@@ -70,7 +70,7 @@ tuning-curve: $(TUNING_CORNERS:%=tuning-curve-%)
 		--csv doc/tuning_curve.csv --png doc/tuning_curve.png
 
 $(TUNING_CORNERS:%=tuning-curve-%): tuning-curve-%: | extracted
-	signoff sim records/gazmit.toml tuning_curve --corner $* --samples 0 -j 1 --out build/records/tuning_curve_$*
+	signoff sim $(CONFIG) tuning_curve --corner $* --samples 0 -j 1 --out build/records/tuning_curve_$*
 
 # TESTS AND SIGN-OFF
 unit:

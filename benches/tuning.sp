@@ -1,4 +1,4 @@
-Gazmit tuning: VCO from enable, 45 ns runs at VTUNE 0.2 and 1.0 V and 24 ns runs at 0.4 and 0.8 V, 5 ps print step
+Gazmit tuning: VCO from enable, 45 ns runs at VTUNE 0.2 and 1.0 V, 5 ps print step
 
 * SUPPLY
 vsup vsup 0 {vdd}
@@ -99,28 +99,5 @@ echo tail_vsd_vtune10_v = $&tail
 let value = supply*1e3
 echo vco_supply_vtune10_ma = $&value
 
-* VTUNE 0.4 V, SHORT
-* Only the frequency is read, over 19 to 24 ns (the post script), to show where 4.00 GHz falls.
-alter vtune_in dc = 0.4
-tran 5p 24n
-wrdata tuning_v04.txt v(tankp) v(tankn) v(en)
-let common = (v(tankp) + v(tankn))/2
-let gate_p = v(xvco.tune_p)
-meas tran cm avg common from=19n to=24n
-meas tran gate avg gate_p from=19n to=24n
-echo tank_cm_vtune04_v = $&cm
-echo varactor_gate_vtune04_v = $&gate
-
-* VTUNE 0.8 V, SHORT
-* Only the frequency is read, over 19 to 24 ns (the post script), to show where 4.00 GHz falls.
-alter vtune_in dc = 0.8
-tran 5p 24n
-wrdata tuning_v08.txt v(tankp) v(tankn) v(en)
-let common = (v(tankp) + v(tankn))/2
-let gate_p = v(xvco.tune_p)
-meas tran cm avg common from=19n to=24n
-meas tran gate avg gate_p from=19n to=24n
-echo tank_cm_vtune08_v = $&cm
-echo varactor_gate_vtune08_v = $&gate
 .endc
 .end

@@ -123,17 +123,6 @@ def oscillator_start(time, differential, enable_at, window=1e-9, floor_peak=0.6,
     return settled - enable_at, final, False
 
 
-def peak_amplitude(time, differential, start, stop):
-    """Peak amplitude of a sine from its RMS between start and stop."""
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 4:
-        raise MeasureError(f"too few points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    segment_time = time[keep]
-    segment = differential[keep]
-    mean_square = np.trapezoid(segment ** 2, segment_time) / (segment_time[-1] - segment_time[0])
-    return float(np.sqrt(2 * mean_square))
-
-
 def moving_mean(time, values, at, span):
     """Mean of a sampled record over the span centred on each of the times at, by its running integral."""
     cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (values[1:] + values[:-1]))])

@@ -57,13 +57,12 @@ def readable(name, bounded, function, *arguments):
 # BENCHES
 
 def tuning(args):
-    """Both ends of the range with the start and the frequency settling, and where 4.00 GHz falls.
+    """Both ends of the range with the start and the frequency settling.
 
     The 45 ns runs at VTUNE 0.2 and 1.0 V give the range, the start and the settling time of
-    the frequency (within 0.5 % of the mean over the last 10 ns); the 24 ns runs at 0.4 and
-    0.8 V give the frequency over their last 5 ns. A run whose amplitude ends under the floor
-    gives the run length after enable as its start, a lower bound, and only the frequencies
-    that can still be read in it. f_low_ghz and f_high_ghz need both ends.
+    the frequency (within 0.5 % of the mean over the last 10 ns). A run whose amplitude ends
+    under the floor gives the run length after enable as its start, a lower bound, and only the
+    frequencies that can still be read in it. f_low_ghz and f_high_ghz need both ends.
     """
     run = folder(args)
     figures = {}
@@ -90,18 +89,6 @@ def tuning(args):
         figures[f"amplitude_{label}_v"] = amplitude
         if settling is not None:
             figures[f"f_settle_vtune{tag}_ns"] = settling[0] * 1e9
-
-    # SHORT RUNS
-    for tag in ("04", "08"):
-        table = read_wrdata(run / f"tuning_v{tag}.txt")
-        names = tail_vectors(table, 2)
-        time = table["time"]
-        tank = table[names[0]] - table[names[1]]
-        begin = time[-1] - 5e-9
-        bounded = measure.peak_amplitude(time, tank, begin, time[-1]) < args.floor_v
-        frequency = readable(f"f_vtune{tag}_ghz", bounded, measure.frequency, time, tank, begin, time[-1])
-        if frequency is not None:
-            figures[f"f_vtune{tag}_ghz"] = frequency / 1e9
 
     if None in frequencies:
         print("tuning: f_low_ghz and f_high_ghz not printed, because they need the frequency at both ends",

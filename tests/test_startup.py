@@ -18,24 +18,11 @@ def rising(start, tau, final=1.0):
     return final * np.where(TIME < start, 0.0, 1 - np.exp(-(TIME - start) / tau))
 
 
-SHORT = np.arange(0, 24e-9, 2e-12)
-
-
-def write_short_runs(tmp_path, f04=4.1e9, f08=3.9e9):
-    """The 24 ns runs at VTUNE 0.4 and 0.8 V, steady sines."""
-    for tag, frequency in (("04", f04), ("08", f08)):
-        carrier = 0.5 * np.cos(2 * np.pi * frequency * SHORT)
-        write_wrdata(tmp_path / f"tuning_v{tag}.txt", SHORT,
-                     {"v(en)": np.where(SHORT < 2e-9, 0.0, 1.2), "v(outp)": 0.6 + carrier, "v(outn)": 0.6 - carrier})
-
-
-def run_tuning(tmp_path, capsys, low, high, short=True):
+def run_tuning(tmp_path, capsys, low, high):
     for label, (amplitude, frequency) in (("low", low), ("high", high)):
         positive, negative = tank(amplitude, frequency)
         en = np.where(TIME < 2e-9, 0.0, 1.2)
         write_wrdata(tmp_path / f"tuning_{label}.txt", TIME, {"v(en)": en, "v(outp)": positive, "v(outn)": negative})
-    if short:
-        write_short_runs(tmp_path)
     code = post.main(["tuning", "--dir", str(tmp_path)])
     out = capsys.readouterr()
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out.out.splitlines())}
@@ -49,18 +36,10 @@ def test_tuning_reads_both_frequencies_and_the_start(tmp_path, capsys):
     assert figures["f_high_ghz"] == pytest.approx(4.3, abs=0.002)
     # 1 dB below final is 0.891, reached 2.2 time constants after the start: 3 + 4.4 = 7.4 ns from 2 ns.
     assert 5.4 <= figures["start_ns"] <= 6.6
-    assert figures["f_vtune04_ghz"] == pytest.approx(4.1, abs=0.002)
-    assert figures["f_vtune08_ghz"] == pytest.approx(3.9, abs=0.002)
     # A steady frequency is within 0.5 % from its first cycle, which ends one period after the
     # envelope starts (4 and 3 ns, that is 2 and 1 ns after enable).
     assert 2.0 <= figures["f_settle_vtune02_ns"] <= 2.3
     assert 1.0 <= figures["f_settle_vtune10_ns"] <= 1.3
-
-
-def test_tuning_without_the_short_runs_fails(tmp_path, capsys):
-    code, figures, err = run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9), 4.3e9), (rising(3e-9, 1e-9), 3.7e9),
-                                    short=False)
-    assert code != 0 and not figures and "tuning_v04" in err
 
 
 def test_tuning_with_a_frequency_still_moving_fails(tmp_path, capsys):
@@ -71,7 +50,6 @@ def test_tuning_with_a_frequency_still_moving_fails(tmp_path, capsys):
     write_wrdata(tmp_path / "tuning_low.txt", TIME, {"v(en)": en, "v(outp)": 0.6 + sweep, "v(outn)": 0.6 - sweep})
     positive, negative = tank(rising(3e-9, 1e-9), 3.7e9)
     write_wrdata(tmp_path / "tuning_high.txt", TIME, {"v(en)": en, "v(outp)": positive, "v(outn)": negative})
-    write_short_runs(tmp_path)
     code = post.main(["tuning", "--dir", str(tmp_path)])
     assert code != 0 and "moving" in capsys.readouterr().err
 
@@ -149,7 +127,6 @@ def test_lower_bound_follows_the_run_length(tmp_path, capsys):
         carrier = 0.5 * rising(3e-9, 1e-9, amplitude)[short] * np.cos(2 * np.pi * 4e9 * TIME[short])
         write_wrdata(tmp_path / f"tuning_{label}.txt", TIME[short],
                      {"v(en)": en, "v(outp)": 0.6 + carrier, "v(outn)": 0.6 - carrier})
-    write_short_runs(tmp_path)
     assert post.main(["tuning", "--dir", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["start_ns"]) == pytest.approx(33.0, abs=0.01)
@@ -189,50 +166,19 @@ def test_oscillator_start_of_a_garbled_record_fails():
         measure.oscillator_start(TIME[TIME < 8e-9], differential[TIME < 8e-9], 2e-9)
 
 
-def test_peak_amplitude_of_a_sine():
-    signal = 0.3 * np.sin(2 * np.pi * 4e9 * TIME)
-    assert measure.peak_amplitude(TIME, signal, 20e-9, 25e-9) == pytest.approx(0.3, rel=0.005)
-    with pytest.raises(MeasureError):
-        measure.peak_amplitude(TIME, signal, 50e-9, 55e-9)
-
-
 def test_garbled_or_missing_record_fails_when_the_vco_never_starts(tmp_path, capsys):
     code, figures, _ = run_tuning(tmp_path, capsys, (np.zeros_like(TIME), 4e9), (np.zeros_like(TIME), 4e9))
     assert code == 0 and figures["start_ns"] == pytest.approx(43.0, abs=0.01)
-    (tmp_path / "tuning_v08.txt").unlink()
+    (tmp_path / "tuning_high.txt").unlink()
     assert post.main(["tuning", "--dir", str(tmp_path)]) != 0
     out = capsys.readouterr()
     assert not out.out and "no such file" in out.err
-    write_short_runs(tmp_path)
+    run_tuning(tmp_path, capsys, (np.zeros_like(TIME), 4e9), (np.zeros_like(TIME), 4e9))
     rows = "".join(f"{index}e-9 1.2 0.6 0.6\n" for index in range(12))
     (tmp_path / "tuning_low.txt").write_text("time v(en) v(outp) v(outn)\n" + rows + "13e-9 1.2 0.6 nan?\n")
     assert post.main(["tuning", "--dir", str(tmp_path)]) != 0
     out = capsys.readouterr()
     assert not out.out and "not a number" in out.err
-
-
-def test_short_run_under_the_floor_omits_its_frequency(tmp_path, capsys):
-    code, figures, err = run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9), 4.3e9), (rising(3e-9, 1e-9), 3.7e9))
-    assert code == 0 and "f_vtune04_ghz" in figures
-    carrier = np.zeros_like(SHORT)
-    write_wrdata(tmp_path / "tuning_v04.txt", SHORT,
-                 {"v(en)": np.where(SHORT < 2e-9, 0.0, 1.2), "v(outp)": 0.6 + carrier, "v(outn)": 0.6 - carrier})
-    assert post.main(["tuning", "--dir", str(tmp_path)]) == 0
-    out = capsys.readouterr()
-    figures = dict(line.split(" = ") for line in out.out.splitlines())
-    assert "f_vtune04_ghz" not in figures and float(figures["f_vtune08_ghz"]) == pytest.approx(3.9, abs=0.002)
-    assert float(figures["start_ns"]) < 10 and "f_vtune04_ghz not printed" in out.err
-
-
-def test_short_run_that_cannot_be_read_at_a_working_amplitude_fails(tmp_path, capsys):
-    # 0.3 GHz gives one rising crossing in the last 5 ns, at an amplitude well over the floor.
-    slow = 0.5 * np.cos(2 * np.pi * 0.3e9 * SHORT)
-    run_tuning(tmp_path, capsys, (rising(3e-9, 1e-9), 4.3e9), (rising(3e-9, 1e-9), 3.7e9))
-    write_wrdata(tmp_path / "tuning_v04.txt", SHORT,
-                 {"v(en)": np.where(SHORT < 2e-9, 0.0, 1.2), "v(outp)": 0.6 + slow, "v(outn)": 0.6 - slow})
-    assert post.main(["tuning", "--dir", str(tmp_path)]) != 0
-    out = capsys.readouterr()
-    assert not out.out and "zero crossings" in out.err
 
 
 def run_bias(tmp_path, capsys, reference, tails=(), design_ua=100):
@@ -346,7 +292,6 @@ def test_record_without_enable_needs_the_enable_time(tmp_path, capsys):
     positive, negative = tank(rising(3e-9, 1e-9))
     for label in ("low", "high"):
         write_wrdata(tmp_path / f"tuning_{label}.txt", TIME, {"v(outp)": positive, "v(outn)": negative})
-    write_short_runs(tmp_path)
     assert post.main(["tuning", "--dir", str(tmp_path)]) != 0
     assert "enable" in capsys.readouterr().err
     assert post.main(["tuning", "--dir", str(tmp_path), "--enable-ns", "2"]) == 0

@@ -22,7 +22,8 @@ CROSSINGS = {
 }
 
 FIGURES = {
-    "tuning": ["f_high_ghz", "f_low_ghz", "f_vtune04_ghz", "f_vtune08_ghz", "start_ns", "amplitude_high_v"],
+    "tuning": ["f_high_ghz", "f_low_ghz", "start_ns", "amplitude_high_v"],
+    "tuning_curve": ["f_vtune04_ghz", "f_vtune08_ghz"],
     "bias": ["start_ns", "reference_ua", "i_vco_ma", "i_lo_ma", "i_core_ma"],
     "stability": ["bias_phase_margin_deg"],
     "logic": ["chips_matched", "db_errors"],

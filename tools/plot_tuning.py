@@ -113,7 +113,7 @@ def write_png(path, runs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", nargs="+", help="--out folders of signoff sim records/gazmit.toml tuning_curve")
+    parser.add_argument("runs", nargs="+", help="--out folders of signoff sim signoff/gazmit.toml tuning_curve")
     parser.add_argument("--csv", required=True)
     parser.add_argument("--png", required=True)
     args = parser.parse_args(argv)
