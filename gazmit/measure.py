@@ -91,6 +91,21 @@ def settle_time(ends, envelope, band_db=None, band_ratio=None, tail=10e-9, drift
     return float(ends[last_out[-1]]) if last_out.size else float(ends[0]), final
 
 
+def checked_record(time, signal, enable_at):
+    """The record as float arrays, or a MeasureError where it is garbled or enable lies outside it."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape or time.size < 16:
+        raise MeasureError("the record is garbled: time and signal differ in length or are too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("the record is garbled: values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the record is garbled: time does not rise")
+    if not time[0] <= enable_at < time[-1]:
+        raise MeasureError("enable lies outside the record")
+    return time, signal
+
+
 def oscillator_start(time, differential, enable_at, window=1e-9, floor_peak=0.6, tail=10e-9):
     """VCO start: last entry into 1 dB of the amplitude of the last 10 ns (DR11); returns (start, final, bounded).
 
@@ -98,16 +113,7 @@ def oscillator_start(time, differential, enable_at, window=1e-9, floor_peak=0.6,
     swing inside the run, so the start is the run length after enable, a lower bound, with
     bounded set. A growing, steady or dying amplitude is treated alike.
     """
-    time = np.asarray(time, dtype=float)
-    differential = np.asarray(differential, dtype=float)
-    if time.ndim != 1 or differential.shape != time.shape or time.size < 16:
-        raise MeasureError("the record is garbled: time and signal differ in length or are too short")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(differential))):
-        raise MeasureError("the record is garbled: values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the record is garbled: time does not rise")
-    if not time[0] <= enable_at < time[-1]:
-        raise MeasureError("enable lies outside the record")
+    time, differential = checked_record(time, differential, enable_at)
     if time[-1] - enable_at < tail:
         raise MeasureError("the record ends inside the settling window after enable")
 
@@ -396,16 +402,7 @@ def frequency_settle(time, signal, enable_at, tolerance=0.005, tail=10e-9):
     record is garbled, when it holds too few cycles, when the last cycle lies outside the
     tolerance, or when the two halves of the tail differ by more than the tolerance.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or signal.shape != time.shape or time.size < 16:
-        raise MeasureError("the record is garbled: time and signal differ in length or are too short")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("the record is garbled: values that are not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the record is garbled: time does not rise")
-    if not time[0] <= enable_at < time[-1]:
-        raise MeasureError("enable lies outside the record")
+    time, signal = checked_record(time, signal, enable_at)
     if tolerance <= 0 or tail <= 0:
         raise MeasureError("tolerance and tail must be positive")
     if time[-1] - enable_at < tail:
