@@ -67,9 +67,12 @@ whole transmitter on the same 40 chips (see Model). lockup_escape is the project
 from each run's files. Every row that is not met, and every part not built yet, stands in
 `signoff/pending` with its reason. At the seven crossings of the specification's ranges that
 the four sign-off corners do not cover, every row that the crossings run measures is met
-(`doc/crossings.rst`). Band power there is -9.57 and -9.20 dBm at ff, 1.08 V, 85 C with
-best-case and worst-case passives, short of the -9 dBm target, and wake-up misses the 15 ns
-stretch at two crossings (17.2 ns at ff, 1.08 V, 85 C with worst-case passives).
+(`doc/crossings.rst`, on the circuits of 4d694a6). Band power there is -9.57 and -9.20 dBm at
+ff, 1.08 V, 85 C with best-case and worst-case passives, short of the -9 dBm target, and
+wake-up misses the 15 ns stretch at two crossings (17.2 ns at ff, 1.08 V, 85 C with worst-case
+passives). The LFSR with its lock-up escape (156c79e) ran the logic bench and the lock-up bench
+at the seven crossings again: 100 of 100 chips from the seed and an escape within 1 to 3
+chips at each.
 
 ![Burst at tt](doc/burst_tt.png)
 
