@@ -187,6 +187,67 @@ Boost left on at 1.2 V at ss and cold (open)
    carries 6.8 uA in its diode against 2.8 uA at tt, while at 1.2 V the blocks' mirrors no
    longer lose the headroom that the boost makes up. Listed in signoff/pending.
 
+Single-threshold boost sense (attempt 1 of 3 on the case above)
+   We took the NMOS diode out of the sense branch, so the supply at which the boost turns off
+   moved by one Vsg over process and temperature instead of two. The sense resistor became
+   rhigh 0.5 by 10.5 um (about 34 kohm, 20 uA at tt), and the outputs were reweighted
+   (xboostvco 15 fingers of 1 um, xboostlo 6, xboostdrv 52, xoutvco fingers of 4.6 um). At ss,
+   1.2 V, -20 C with best-case passives the boost was off and the VCO, LO buffer and core drew
+   -7.0, -3.7 and -5.8 % of tt. The VCO fell to -16.1 % at ss_cold_bcs and -13.5 % at ss_cold,
+   because its stack loses headroom against a PMOS and an NMOS threshold and the new sense no
+   longer saw the second one (boost diode 1.2 uA at ss_cold_bcs against 12.3 uA). bias_start
+   rose to 31.0 ns at ff_low_hot_wcs. The phase margin was 67.4 to 75.5 degrees and power_down
+   7.74 uA at ff_hot.
+
+Two boost sense branches (attempt 2 of 3)
+   The VCO boost kept a two-threshold sense on four of the nine split fingers (xsplitvco, rhigh
+   0.5 by 13.35 um), and the LO buffer, mixer and driver took a single-threshold sense on the
+   other five (rhigh 0.5 by 18.9 um, xboostlo 12 fingers, xboostmix 2 of 1.75 um, xboostdrv
+   100). The bias bench failed at tt, ss_hot, ss_cold, ff_low_hot_wcs, ff_low_cold_wcs and
+   ss_hot_bcs, with the currents still moving by 1.1 to 2.6 % over the last 10 ns. The
+   comparison diode carried 0.78 uA at tt into about 115 um of boost gates, so the driver
+   branch rose from 168 to 193 uA between 15 and 45 ns at tt. xsplit has its drain on that
+   node, so the reference moved with it. The currents at 36 to 44 ns were within 14.6 % of
+   tt, the phase margin 66.2 to 73.0 degrees and power_down 7.78 uA at ff_hot.
+
+Two boost sense branches with a current gain (attempt 3 of 3)
+   As attempt 2, with the block boost gates driven from a diode at about 12 times the
+   comparison current (xlowgain, 8 fingers, into an NMOS mirror, xboostdiode 8 fingers,
+   xboostlo 5, xboostdrv 42). Every block held within 12.4 % of tt at the four corners, the
+   seven crossings and ss, 1.2 V, -20 C with best-case passives, where the VCO, LO buffer and
+   core drew +6.0, -0.9 and -4.1 %. bias_start was 17.6 to 21.5 ns at the four corners, the
+   phase margin 71.2 to 78.9 degrees and power_down 7.81 uA at ff_hot. At ff_low_hot_bcs the
+   comparison diode carries about 0.1 uA (DC operating point), and the driver branch still rose
+   from 158 to 165 uA between 30 and 45 ns, so the bias bench gave no figure there and the
+   attempt did not meet the budget. The cell is unchanged from the one before the attempts, and
+   the case stays in signoff/pending.
+
+   Each attempt ran in the bias bench at the four corners, the seven crossings and ss, 1.2 V,
+   -20 C with best-case passives (records/bias_mismatch.toml), in the stability bench at the
+   four corners and ss_cold_bcs, and in the sleep bench at ff_hot, on the circuits of 89a41b3
+   with the attempt's bias cell. The percentages are block supply currents against the same
+   cell's tt.
+
+Bias bench under mismatch (open)
+   The bias bench had not run with mismatch before. Eight fixed-seed samples of the cell
+   (records/bias_mismatch.toml on 89a41b3) spread the blocks far more than the estimate of case
+   R4 of the design review, which took the reference's operating points alone. The samples also
+   draw the mismatch of the blocks' own mirrors. Each figure is a block supply current against
+   the nominal tt run, first at the nominal point and then over the eight samples.
+
+   ================  =====================  =====================  =====================
+   Point             VCO (%)                LO buffer (%)          Core (%)
+   ================  =====================  =====================  =====================
+   tt                0 (-5.0 to +9.0)       0 (-11.8 to +16.0)     0 (-8.5 to +10.8)
+   ff_low_hot_wcs    -11.4 (-16.3 to -1.2)  -14.2 (-24.0 to +0.9)  -13.8 (-21.5 to -4.1)
+   ss_1v2_cold_bcs   +10.1 (+7.3 to +15.1)  +16.8 (+4.3 to +29.8)  +17.2 (+8.8 to +27.8)
+   ================  =====================  =====================  =====================
+
+   The sample sigma of the LO buffer is 9.0 points at tt and 8.0 at ff_low_hot_wcs, and the
+   reference into the VCO ranges from 96.1 to 123.1 uA at tt. At tt one sample of eight puts
+   the LO buffer outside 15 %, and at ff, 1.08 V, 85 C with worst-case passives four samples
+   put at least one block outside it. No fix was tried.
+
 Single-finger PMOS at L 0.5 um
    A one-finger sg13_lv_pmos at L 0.5 um gave 12.3 uA at 10 um, 18.3 uA at 17.2 um and 7.6 uA
    at 25 um (tt, Vsg 0.47 V, Vsd 0.665 V), so a wide one-finger xlowsense did not follow its
