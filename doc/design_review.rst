@@ -79,11 +79,12 @@ test, and "open" a case that is not closed.
      - In a short run every carrier window lies inside the wake-up, so drift caps the
        suppression reading.
      - high
-     - Two runs with the same stimulus, data high and low, phasors relative to the VCO in a
-       window 5 ns after the key opens at the slowest corner (20 to 24 ns with EN at 1 ns, see DR23), and a
-       0.05 dB check of the VCO
-       envelope. To halve the run time, the key-off phasor for on/off is taken from the tail of
-       the data-high run, 5 ns after the key falls, instead of a third run.
+     - Two runs with the same stimulus, data high and low, phasors relative to the LO's own
+       phasor in one window, and a 0.05 dB check of the LO's envelope between them. The bench
+       now starts the bias, LO buffer and core in their enabled operating point with the LO from
+       a 4.00 GHz sine, so the window (6 to 8.5 ns) lies after the coupling caps have settled
+       rather than inside a wake-up (see DR29). The key-off phasor for on/off is taken from
+       the tail of the data-high run, 5 ns after the key falls, instead of a third run.
      - ``tests/test_carrier.py`` (-30 dB leak, 1 dB ramp, 50 MHz offset, VCO drift);
        row carrier_suppression
    * - DR9
@@ -153,26 +154,30 @@ test, and "open" a case that is not closed.
        (bias bench transient). The reference is high with best-case rppd and the low-supply
        boost is still on, while the blocks' mirrors no longer lose headroom at 1.2 V.
      - high
-     - None yet (open, listed in signoff/pending). The boost must turn off with supply at ss
-       and cold as well.
-     - open; no bench runs this point
+     - Three attempts on the boost's sense, none met the 15 % budget at every corner and
+       crossing (design failures, Bias reference); the cell is unchanged. Open, listed in
+       signoff/pending.
+     - open; the bias bench at this point through ``records/bias_mismatch.toml``
    * - R4
      - Mismatch at ff, 1.08 V, 85 C with worst-case passives, where the LO buffer is at -14.2 %
        of tt: over 12 mismatch seeds of the reference's operating point the LO branch's ratio
        to its own tt value has a sigma of 0.7 %, and the worst seed would put the LO at about
        -15.4 %.
      - medium
-     - None yet (open, listed in signoff/pending). An estimate from operating points scaled to
-       the bench figure, not a mismatch transient.
-     - open; the bias bench runs without mismatch
+     - None yet. The bias bench with eight fixed-seed mismatch samples (``records/bias_mismatch.toml``)
+       found the case worse than the estimate, because the samples also draw the blocks' own
+       mirrors: the LO buffer spans -24.0 to +0.9 % of tt at this crossing and -11.8 to +16.0 %
+       at tt. Open, listed in signoff/pending.
+     - open; the bias bench under mismatch, outside CI
    * - R5
      - At tt the boost's diode current is the difference of about 40 and 37 uA, so its sigma
        over mismatch is 22 %, and the reference into the VCO and the driver moves by 6 to 7 %
        sigma from die to die, against 3 % for the core alone.
      - medium
-     - None yet (open, listed in signoff/pending). No row limits the die-to-die reference, but
-       it adds to every block's spread.
-     - open; mismatch operating points of the reference
+     - None yet. Over eight mismatch samples of the bias bench the reference into the VCO spans
+       96.1 to 123.1 uA at tt. No row limits the die-to-die reference, but it adds to every
+       block's spread. Open, listed in signoff/pending.
+     - open; the bias bench under mismatch, outside CI
    * - R6
      - The wider output mirrors and the boost PMOS sit off at full VDD in sleep and raise the
        bias cell's leakage from about 1.6 to 4.6 uA at ff_hot.
@@ -261,7 +266,8 @@ test, and "open" a case that is not closed.
    * - DR23
      - A VTUNE search in every carrier sample breaks the CPU budget.
      - medium
-     - A typed guess for each corner, picked by the deck's supply and temperature, and a secant
+     - The carrier bench no longer holds the VCO (DR29), so it needs no VTUNE at all. Before
+       that: a typed guess for each corner, picked by the deck's supply and temperature, and a secant
        step only outside 1 %, taken on the data-low run, the shorter of the two. The extracted
        core is simulated with its fingers merged into the schematic's devices (Magic gives 273
        transistors for 48), with every extracted capacitor kept, and the transient benches use
@@ -289,3 +295,12 @@ test, and "open" a case that is not closed.
      - the lockup bench and the project's row lockup_escape (at most 6 chips) at every corner:
        1 to 3 chips at the corners and at the seven crossings, 3 in three mismatch samples at
        ss_hot; ``tests/test_lockup.py``
+   * - DR29
+     - The 124 carrier runs took about 110 of CI's 168 core-minutes, each waking the whole
+       transmitter from sleep twice to reach a 4 ns window, and the model bench had yet to fit.
+     - medium
+     - The carrier bench holds only the bias, the LO buffer fed by a 4.00 GHz sine at the VCO's
+       swing through about 100 ohm, the extracted core and its load, from their enabled
+       operating point, in runs of 8.5 and 16.5 ns. The 124 runs took 29.5 core-minutes under
+       ``signoff sim`` (-j 6), against about 117 before.
+     - CPU time printed by .ci/run

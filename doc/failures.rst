@@ -620,6 +620,23 @@ Band power window after a late wake-up
    start no later than chip 60. Read again from the same record, the burst gives 100 chips,
    -6.25 dBm and a wake-up of 109.7 ns there.
 
+Carrier bench that woke the transmitter twice a sample
+   With the model bench in, a clean-clone run took 199.9 core-minutes (7835db8), and 184.3 after
+   the tuning bench lost its two short runs (bdba689), against a budget of 150 once the model is
+   in. About 117 of them were the carrier bench, whose 124 runs each woke the enable, bias, VCO,
+   divider, LO buffer and core from sleep and spent 20 ns reaching a 2.5 ns window. Suppression
+   is set by the LO buffer, the core and their mismatch, so the bench now holds the bias, the LO
+   buffer fed by a 4.00 GHz sine of the VCO's swing through about 100 ohm, the extracted core
+   and its load, and starts them from their enabled operating point, which converged at every
+   corner and sample without the VCO's and divider's latches. The 124 runs took 29.5
+   core-minutes under ``signoff sim`` with six jobs. Over the 30 samples of every corner the
+   suppression now reads 36.4 to 59.3 dB, against 34.98 to 74.96 dB from the bench that woke the
+   transmitter (clean-clone run of bdba689), and the on/off ratio at the four corners 47.7 dB or
+   more, against 48.3 dB.
+   The two benches differ sample by sample (44.4 against 48.9 dB and 57.6 against 49.8 dB for
+   the first two samples at tt), because the old window fell while the bias was still
+   settling, and a pure sine replaces the VCO's waveform.
+
 VCO start that gave no figure under its floor
    With the VCO tail cut to 30 % (the planted fault vco_tail) the tuning bench's post printed
    no figure at tt, because the amplitude ended at 0.47 V, under the 0.6 V floor, and the
