@@ -70,5 +70,8 @@ Timing conventions
 * The LFSR holds the seed while RST is high, stages 1 to 15 =
   1 1 1 0 1 0 0 1 1 0 0 1 0 0 1. On each rising edge of CK stage 1 takes
   stage 14 XOR stage 15, and stage k takes stage k-1.
+* When every stage of the LFSR is low, a slow detector sets stage 1 through its
+  reset input, so the register leaves the all-zero state within a few chips.
+  The normal sequence never holds fifteen zeros and never fires it.
 * KEYON is low until the release, so every burst starts spread, and the
   wake-up time includes the release delay.
