@@ -125,9 +125,9 @@ test, and "open" a case that is not closed.
      - medium
      - Every deck states its step and integration method. The tuning bench reads frequencies
        with the trapezoidal rule at 5 ps, which read the carrier bench's tank at tt within
-       0.04 % of a 2 ps gear run. The burst reads
-       its carrier 0.43 % low (trapezoidal, 10 ps) and the carrier bench 0.9 % low
-       (trapezoidal, internal step held to 14 ps), which the trim and the check hold as read.
+       0.04 % of a 2 ps gear run. The burst and the model bench read their carrier 0.43 % low
+       (trapezoidal, 10 ps), which the trim holds as read. The carrier bench, whose LO is a
+       4.00 GHz source, holds its internal step to 14 ps.
      - tuning bench, once at 2 ps and once at 10 ps at tt with gear: 10 ps read 0.36 to 0.54 %
        low over VTUNE 0.2 to 1.0 V. Against a 2 ps gear run of the carrier bench at tt, gear at
        10 ps read 1.5 % low, and of the burst's trial at ss_hot, gear at 5 ps read 0.45 % low
@@ -190,8 +190,9 @@ test, and "open" a case that is not closed.
      - high
      - The burst bench trims VTUNE to 4.00 GHz within 0.25 % by secant steps on 20 ns trial
        runs, and its post script fails a burst whose carrier over the chips is outside 0.5 %.
-       The carrier bench starts from a typed guess for its corner and steps only outside 1 %.
-       Both print vtune_v and the carrier. The re-shaped tuning curve (DR22) puts 4.00 GHz at about
+       The model bench trims the same way, and the carrier bench drives the LO buffer from a
+       4.00 GHz sine (DR29). Each prints the carrier it read, and the burst and model benches
+       print vtune_v. The re-shaped tuning curve (DR22) puts 4.00 GHz at about
        0.54 to 0.75 V over the corners.
      - ``tests/test_burst.py`` and ``tests/test_carrier.py`` (an off-carrier burst or carrier
        record fails); burst and carrier benches at every corner; crossings
