@@ -61,8 +61,9 @@ Each row is the worst of its corner, over 30 mismatch samples for carrier suppre
 burst and model figure is taken at 4.00 GHz with VTUNE trimmed at its own corner within 0.25 %,
 as the bench's numerics read the carrier (see `doc/failures.rst`, integration method and
 step). The carrier bench holds the bias, the LO buffer and the core in their enabled operating
-point, driven by a 4.00 GHz sine at the VCO's swing, so it has no VTUNE (see the design notes). The model rows compare the model with the
-whole transmitter on the same 40 chips (see Model). lockup_escape is the project's own row
+point, driven by a 4.00 GHz sine at the VCO's swing, so it has no VTUNE (see the design
+notes). The model rows compare the model with the whole transmitter on the same 40 chips (see
+Model). lockup_escape is the project's own row
 (signoff/gazmit.toml), the rest are the specification's. Sign-off's own table labels every row
 "schematic", also where the run's netlist holds the extracted core, which the From column reads
 from each run's files. Every row that is not met, and every part not built yet, stands in
@@ -107,10 +108,14 @@ records).
   worst-case passives. The VCO, LO buffer and core hold within 15 % of tt at the four corners
   and the seven crossings, the tightest being -14 % at ff, 1.08 V, 85 C with worst-case
   passives (`make crossings` on 4d694a6, `doc/crossings.rst`). The reference starts in 17.5 to
-  25.3 ns, over the 12 ns target. Two cases of its review stay open in `signoff/pending`: at
+  25.3 ns, over the 12 ns target. Two cases of its review stay open in `signoff/pending`. At
   ss, 1.2 V, -20 C with best-case passives, a point that no corner or crossing runs, the boost
-  stays on and the LO buffer and core draw 17 % over tt, and the reference has not been run
-  with mismatch.
+  stays on and the LO buffer and core draw 17 % over tt, and three attempts on the boost's
+  sense did not hold every other point within 15 %. Under eight fixed-seed mismatch samples
+  of the bias bench the blocks spread far wider than the reference alone suggested, because
+  the samples also draw the blocks' own mirrors: the LO buffer spans -11.8 to +16.0 % of tt
+  at tt and reaches -24.0 % at ff, 1.08 V, 85 C with worst-case passives
+  (`records/bias_mismatch.toml`, doc/failures.rst).
 - At 1.08 V the mixer tail's current is set by the LO pair's on resistance rather than by
   IMIX, so the LO pair is 96 um wide. With the Delta-Vgs/R reference the tail alone still
   gives -13.9 % of tt at ss_hot, -17.7 % at ss_cold and +19.0 % at ff_hot, where at L 0.13 it
@@ -139,8 +144,9 @@ records).
   2 ps reference than gear at the same step and takes fewer steps through the LFSR's edges.
 - The divider's first divide-by-2 is a CML master-slave pair AC coupled to the tank, followed
   by a CML-to-CMOS converter and one TSPC stage.
-- KEYON is KEY gated by the divider's release (11 to 14 ns after EN), so every burst starts
-  spread and the wake-up time includes the release. Chip 1 lasts 2 to 3 ns.
+- KEYON is KEY gated by the divider's release (10.3 to 13.9 ns after EN over the corners, from
+  the burst records of the run of 8102f2a), so every burst starts spread and the wake-up time
+  includes the release. Chip 1 lasts 2 to 3 ns.
 - The core (mixer, key switch and driver) is drawn by `tools/layout_core.py`: the mixer's LO
   pair and quad interdigitated about a common centroid with dummies at the row ends, in a
   channel mirrored about the tail, the key switch mirrored about its shunt, and the driver
