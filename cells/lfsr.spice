@@ -84,8 +84,9 @@ xs15b o14 CK RST rstb q15b o15b VDD VSS lfsr_stage_zero
 * LOCK-UP ESCAPE
 * A slow supply ramp can leave every stage at 0, and the XOR then feeds 0 back for good.
 * z rises only while every stage is low, and rst1 then sets stage 1 as the seed load does.
-* The load of z is weak, so z takes 1.9 to 3.3 ns to reach mid-supply and stays under 30 mV
-* while a single 1 shifts along the register. The load's gate is RST to keep it off in sleep.
+* The load of z is weak, so z takes 1.7 to 3.4 ns to reach mid-supply and stays under 14 mV
+* while a single 1 shifts along the register (ss_hot and ff_hot, three mismatch samples each).
+* The load's gate is RST to keep it off in sleep.
 xzl z RST VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak load, 1.5 uA at ss_hot to 3.5 uA at ff_hot into z at 0.4 V
 xz1 z q1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, any high stage holds z low
 xz2 z q2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; same as xz1

@@ -154,6 +154,8 @@ def bench():
         show(name, trim[name])
     network_dc = run_deck("network", folder, header, netlist, {"tank_cm": tank_common_mode(folder)})
     for name in ("mixer_dc_v", "rfout_dc_v"):
+        if name not in network_dc:
+            raise MeasureError(f"the network deck printed no {name}")
         show(name, network_dc[name])
     blocks = blocks_from_records(folder)
     show("carrier_ghz", blocks.carrier_hz / 1e9)

@@ -125,7 +125,8 @@ records).
 - The LFSR escapes the all-zero state, where x^15 + x^14 + 1 would hold for ever and send an
   unspread carrier. A pseudo-NMOS NOR of the fifteen stages, whose weak load is off while RST
   is high, rises only when every stage is low, and then sets stage 1 through its own reset as
-  the seed load does. Its slow rise (1.9 to 3.3 ns to mid-supply) filters the short all-low
+  the seed load does. Its slow rise (1.7 to 3.4 ns to mid-supply, with z under 14 mV after the
+  escape, in three mismatch samples at ss_hot and at ff_hot) filters the short all-low
   instants when a single 1 moves along the register, and the normal sequence never holds 15
   zeros, so it is untouched. The lock-up bench starts the register from all zeros and reads
   the sequence running after 1 to 3 chips over the corners (row lockup_escape, at most 6).
