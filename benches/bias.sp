@@ -48,7 +48,7 @@ cw_lop lop 0 6f          ; LO buffer to mixer, 50 um of M4
 cw_lon lon 0 6f          ; LO buffer to mixer, 50 um of M4
 
 * CORE WITH ITS DATA HELD
-xcore lop lon d db keyon keyoff eni enb imix_in idrv_in rfout vdd_core 0 core
+xcore lop lon d db keyon keyoff eni enb imix_in idrv_in fb fb rfout vdd_core 0 core
 xpad rfout bondpad
 cpad rfout 0 0.2p                ; pad capacitance, the kit's bondpad model is empty
 xesd_vdd vdd rfout 0 diodevdd_2kv

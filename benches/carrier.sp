@@ -37,7 +37,7 @@ xenable en key eni enb kick rst rstb keyon keyoff vdd 0 enable
 xbias eni enb ivco ilo imix idrv vdd 0 bias
 xvco_diode ivco ivco 0 0 sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; the VCO's xdiode
 xlo tankp tankn eni enb ilo lop lon vdd 0 lo_buffer
-xcore lop lon d db keyon keyoff eni enb imix idrv rfout vdd 0 core
+xcore lop lon d db keyon keyoff eni enb imix idrv fb fb rfout vdd 0 core
 
 * ROUTING
 cw_tankp tankp 0 8f  ; tank to LO buffer and divider, 60 um of M5

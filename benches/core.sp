@@ -34,7 +34,7 @@ iimix vdd imix 100u
 iidrv vdd idrv 200u
 
 * CORE
-xcore lop lon d db keyon keyoff eni enb imix idrv rfout vdd 0 core
+xcore lop lon d db keyon keyoff eni enb imix idrv fb fb rfout vdd 0 core
 
 * OUTPUT LOAD
 xpad rfout bondpad

@@ -32,7 +32,7 @@ cck ck 0 120f            ; LFSR clock inputs
 
 * LO LOAD
 * The core with its data held is the LO buffer's real load.
-xcore lop lon d db keyon keyoff eni enb imix idrv rfout vdd 0 core
+xcore lop lon d db keyon keyoff eni enb imix idrv fb fb rfout vdd 0 core
 xpad rfout bondpad
 cpad rfout 0 0.2p                ; pad capacitance, the kit's bondpad model is empty
 xesd_vdd vdd rfout 0 diodevdd_2kv

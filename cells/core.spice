@@ -68,11 +68,11 @@ xmc2n son KEYOFF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 .ends key_switch
 
 
-.subckt driver INP INN ENI ENB IDRV RFOUT VDD VSS
+.subckt driver INP INN ENI ENB IDRV FBO FBI RFOUT VDD VSS
 
 * INPUT COUPLING
 * Each phase feeds an NMOS gate and a PMOS gate through caps of its own, because the two
-* gates sit at different DC levels. INN only loads the dummies, so the mixer stays balanced.
+* gates sit at different DC levels.
 xcnp INP gnp cap_cmim w=29.4u l=29.4u  ; 1.3 pF, five times the NMOS gate
 xcpp INP gpp cap_cmim w=29.4u l=29.4u  ; 1.3 pF, four times the PMOS gate
 xcnn INN gnn cap_cmim w=29.4u l=29.4u
@@ -82,33 +82,76 @@ xcpn INN gpn cap_cmim w=29.4u l=29.4u
 xmin IDRV IDRV VSS VSS sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; 33 uA/um at 200 uA, Vgs 0.55 V at L 0.3 tt
 xmup pg IDRV VSS VSS sg13_lv_nmos w=9u l=0.3u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u  ; three fingers to the two of xmin, 300 uA
 xmpd pg pg VDD VDD sg13_lv_pmos w=60u l=0.3u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u  ; 5 uA/um, low Vsd,sat so xmps holds at 1.08 V
-xmps rep pg VDD VDD sg13_lv_pmos w=60u l=0.3u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u  ; as xmpd, 0.38 V of Vsd at ss_hot
+xmps rep pg VDD VDD sg13_lv_pmos w=60u l=0.3u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u  ; as xmpd
 xmrep rep rep VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; one finger of xmn, 1/24
 xrgnp rep gnp VSS rppd w=0.5u l=1.2u  ; 760 ohm
 xrgnn rep gnn VSS rppd w=0.5u l=1.2u
 
 * PMOS GATE BIAS
-* The replica's diode link opens in sleep, so the gates can rest at VSS with no current.
-* From there the replica pulls them up hard at enable, instead of slewing them down on 125 uA.
-xmsink prep IDRV VSS VSS sg13_lv_nmos w=3.75u l=0.3u ng=1 as=1.28p ad=1.28p ps=8.18u pd=8.18u  ; 125 uA, 5/8 of xmin
-xmprep prep pdg VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; one finger of xmp, 1/32
-xmpdiode pdg ENI prep VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; diode link, carries no DC
-xmpoff pdg ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sleep hold, leakage only
-xrgpp prep gpp VSS rppd w=0.5u l=1.2u  ; 760 ohm
-xrgpn prep gpn VSS rppd w=0.5u l=1.2u
+* An amplifier holds dp at VDD/2 by moving the PMOS gates, so the pair sits in the middle of
+* both devices' headroom at every corner and the PMOS carries the NMOS current. It compares
+* 2/3 of dp with VDD/3, a level at which its PMOS pair keeps its tail in saturation at 1.08 V
+* and its output still reaches the 0.6 V that the PMOS gates need at ff_hot. The loop leaves
+* the core between FBO and FBI so that it can be broken in the extracted netlist.
+xrst dp FBO VSS rppd w=0.5u l=19u  ; 10 kohm
+xrsb FBI sensb VSS rppd w=0.5u l=38.5u  ; 20 kohm, FBI at 2/3 of dp
+xmsb sensb ENI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; opens the divider in sleep
+xrrt VDD ref VSS rppd w=0.5u l=77.3u  ; 40 kohm
+xrrb ref refb VSS rppd w=0.5u l=38.5u  ; 20 kohm, VDD/3
+xmrb refb ENI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; opens the reference in sleep
+xmat atail pg VDD VDD sg13_lv_pmos w=40u l=0.3u ng=8 as=6.8p ad=6.8p ps=45.44u pd=45.44u  ; 200 uA, 2/3 of xmpd, sets the loop bandwidth
+xma1 amir FBI atail VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u  ; 6 uA/um, near weak inversion for gm
+xma2 pb ref atail VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u  ; as xma1, matched pair
+xma3 amir amir VSS VSS sg13_lv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; mirror load, low density so pb can reach 0.2 V
+xma4 pb amir VSS VSS sg13_lv_nmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  ; as xma3
+xrgpp pb gpp VSS rppd w=0.5u l=1.2u  ; 760 ohm
+xrgpn pb gpn VSS rppd w=0.5u l=1.2u
 xmphp gpp ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sleep hold, leakage only
 xmphn gpn ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmphp
 
+* PMOS GATE PRESET
+* The amplifier would slew the gates from VSS on its 200 uA for over 10 ns, so for the first
+* 5 to 8 ns after EN a replica of xmp at the NMOS current drives them to about their final
+* level. An RC from ENI ends the preset, and the replica then draws nothing.
+xrpd ENI pdl VSS rppd w=0.5u l=39.7u  ; 20.6 kohm
+xcpd pdl VSS cap_cmim w=14u l=14u  ; 294 fF
+xmpdz pdl ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; discharge in sleep
+xmpd1n pdlb pdl VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u  ; weak pull-down, trips near 0.65 VDD
+xmpd1p pdlb pdl VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; detector
+xmpd2n pdlc pdlb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+xmpd2p pdlc pdlb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; twice xmpd2n
+xmpr1 preset pdlc VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NOR of pdlc and ENB
+xmpr2 preset ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmpr1
+xmpr3 preset pdlc pr1 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; two in series
+xmpr4 pr1 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xmpr3
+xmsink prep IDRV sinks VSS sg13_lv_nmos w=6.75u l=0.3u ng=2 as=1.2p ad=1.2p ps=8.4u pd=8.4u  ; 225 uA, 9/8 of xmin
+xmsinks sinks preset VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; opens the sink after the preset
+xmprep prep prep VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; one finger of xmp, 1/32
+xmlink pb preset prep VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; links the replica during the preset
+
 * NMOS GATE START-UP
-* Source followers lift the NMOS gates toward the replica level until rep passes the sense
-* device, then the replica finishes alone. Without them the coupling caps slew on 300 uA.
+* Followers lift the NMOS gates toward the replica level until rep passes the sense device,
+* then the replica finishes alone. The sense sets a latch that sleep clears, so the kick fires
+* once a wake-up and a step at the gates can not fire it again.
 xmsp sense pg VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 10 uA, 1/30 of xmps
-xmsn sense rep VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; trips at a third of the replica density, 60 mV below rep
-xmsoff sense ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sleep hold
+xmsn sense rep VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; a ninth of the replica density, trips well below rep
+xmson sense ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds sense high in sleep
 xmi1n sense_b sense VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 xmi1p sense_b sense VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; twice xmi1n for mobility
-xmi2n kick sense_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; turns the followers off in 50 ps
-xmi2p kick sense_b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 50 ps into the follower gates
+* LATCH
+xmla1 done ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum NOR
+xmla2 done done_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmla1
+xmla3 done ENB lat1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; two in series
+xmla4 lat1 done_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xmla3
+xmlb1 done_b sense_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmla1
+xmlb2 done_b done VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmla1
+xmlb3 done_b sense_b lat2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xmla3
+xmlb4 lat2 done VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xmla3
+* KICK
+xmkn1 kick done VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; ends the kick in 50 ps
+xmkn2 kick ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xmkn1
+xmkp1 kick done lat3 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; two in series into the follower gates
+xmkp2 lat3 ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; as xmkp1
 xmkp VDD kick gnp VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; about 3 mA into 1.5 pF
 xmkn VDD kick gnn VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; as xmkp
 
@@ -118,13 +161,15 @@ xmoff2 pg ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmoff3 rep ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; also discharges the NMOS gates through xrgnp and xrgnn
 
 * CURRENT-REUSE PAIR
-* Both gates take the same phase, so one current gives gm,n + gm,p. xrl carries the
-* difference of the two mirrored currents and sets the DC at dp without a loop.
+* Both gates take the same phase, so one current gives gm,n + gm,p.
 xmn dp gnp VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u  ; 7 mA at 58 uA/um, gm/ID 7 at L 0.13 tt
-xmp dp gpp VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u  ; 4 mA at 25 uA/um, 32 fingers of xmprep
+xmp dp gpp VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u  ; the same 7 mA at 45 uA/um
 xmnd VSS gnn VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u  ; gate-load dummy of xmn, spends no current
 xmpd2 VDD gpn VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u  ; gate-load dummy of xmp
-xrl VDD dp VSS rppd w=4u l=2.35u  ; 170 ohm, 3 mA puts dp near 0.7 V at tt and 0.63 V at ss_hot
+* The dummies' drains sit on the rails, so caps of Cgd times the pair's gain of 3 stand in for
+* the Miller load that the driven gates carry.
+xcmn gnn VSS cap_cmim w=12.3u l=12.3u  ; 228 fF, 3 x 76 fF
+xcmp gpn VSS cap_cmim w=13.5u l=13.5u  ; 273 fF, 3 x 91 fF
 
 * OUTPUT BLOCK
 xcout dp RFOUT cap_cmim w=61u l=61u  ; 5.6 pF, 7 ohm at 4 GHz
@@ -132,8 +177,8 @@ xcout dp RFOUT cap_cmim w=61u l=61u  ; 5.6 pF, 7 ohm at 4 GHz
 .ends driver
 
 
-.subckt core LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV RFOUT VDD VSS
+.subckt core LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV FBO FBI RFOUT VDD VSS
 xmixer LOP LON D DB ENI ENB IMIX mixp mixn VDD VSS mixer
 xkey mixp mixn KEYON KEYOFF sop son VSS key_switch
-xdriver sop son ENI ENB IDRV RFOUT VDD VSS driver
+xdriver sop son ENI ENB IDRV FBO FBI RFOUT VDD VSS driver
 .ends core

@@ -11,7 +11,7 @@ xdiv tankp tankn rst eni enb ck VDD VSS divider
 xlfsr ck rst d db VDD VSS lfsr
 
 * MIXER, KEY SWITCH AND DRIVER
-xcore lop lon d db keyon keyoff eni enb imix idrv RFOUT VDD VSS core
+xcore lop lon d db keyon keyoff eni enb imix idrv fb fb RFOUT VDD VSS core
 
 * TOP-LEVEL ROUTING
 cw_tankp tankp VSS 8f    ; tank to LO buffer and divider, 60 um of M5
@@ -28,4 +28,5 @@ cw_bias ivco VSS 4f      ; bias branches, 30 um of M2 each
 cw_bias_lo ilo VSS 4f
 cw_bias_mix imix VSS 4f
 cw_bias_drv idrv VSS 4f
+cw_fb fb VSS 2f          ; driver loop, FBO to FBI, 20 um of M2
 .ends

@@ -272,11 +272,15 @@ def stability(args):
     from . import loop
 
     names = ["x_re", "x_im", "y_re", "y_im", "i_re", "i_im"]
-    table = read_wrdata(folder(args) / "stability.txt", columns=names)
-    probe_x, probe_y, probe_i = (table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in ("x", "y", "i"))
-    gain = loop.loop_gain(probe_x, probe_y, probe_i)
-    margin, unity, dc = loop.phase_margin(table["time"], gain)  # the reader names the scale time
-    return {"bias_phase_margin_deg": margin, "unity_gain_mhz": unity / 1e6, "dc_loop_gain_db": dc}
+    figures = {}
+    for record, prefix in (("stability.txt", ""), ("driver_stability.txt", "driver_")):
+        table = read_wrdata(folder(args) / record, columns=names)
+        probe_x, probe_y, probe_i = (table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in ("x", "y", "i"))
+        gain = loop.loop_gain(probe_x, probe_y, probe_i)
+        margin, unity, dc = loop.phase_margin(table["time"], gain)  # the reader names the scale time
+        figures.update({f"{prefix or 'bias_'}phase_margin_deg": margin, f"{prefix}unity_gain_mhz": unity / 1e6,
+                        f"{prefix}dc_loop_gain_db": dc})
+    return figures
 
 
 BENCHES = {"tuning": tuning, "bias": bias, "stability": stability, "carrier": carrier, "burst": burst,

@@ -37,13 +37,17 @@ def probes(gain, driving=20e3, driven=50e3):
     return probe_x, probe_y, probe_i
 
 
-def write_record(path, gain, frequency=FREQUENCY):
+def write_record(path, gain, frequency=FREQUENCY, record="stability.txt", driver=None):
+    """Writes the bias loop's record and, unless told otherwise, a driver loop record of 20 dB, 30 and 300 MHz."""
     probe_x, probe_y, probe_i = probes(gain)
     vectors = {}
     for name, value in (("x", probe_x), ("y", probe_y), ("i", probe_i)):
         vectors[f"{name}_re"] = value.real
         vectors[f"{name}_im"] = value.imag
-    return write_wrdata(path / "stability.txt", frequency, vectors)
+    if record == "stability.txt":
+        write_record(path, two_pole(10, 30e6, 300e6) if driver is None else driver, frequency,
+                     record="driver_stability.txt")
+    return write_wrdata(path / record, frequency, vectors)
 
 
 def run(tmp_path, capsys):
@@ -69,6 +73,26 @@ def test_known_margins(tmp_path, capsys):
         assert figures["bias_phase_margin_deg"] == pytest.approx(margin, abs=0.5)
         assert figures["unity_gain_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
         assert figures["dc_loop_gain_db"] == pytest.approx(20 * np.log10(dc), abs=0.01)
+
+
+def test_driver_loop_has_figures_of_its_own(tmp_path, capsys):
+    bias_margin = expected_margin(100, 1e6, 50e6)[0]
+    driver_margin, driver_unity = expected_margin(30, 10e6, 40e6)
+    write_record(tmp_path, two_pole(100, 1e6, 50e6), driver=two_pole(30, 10e6, 40e6))
+    code, figures, _ = run(tmp_path, capsys)
+    assert code == 0
+    assert figures["bias_phase_margin_deg"] == pytest.approx(bias_margin, abs=0.5)
+    assert figures["driver_phase_margin_deg"] == pytest.approx(driver_margin, abs=0.5)
+    assert figures["driver_unity_gain_mhz"] == pytest.approx(driver_unity / 1e6, rel=0.01)
+    assert abs(figures["driver_phase_margin_deg"] - figures["bias_phase_margin_deg"]) > 5
+
+    (tmp_path / "driver_stability.txt").unlink()
+    code, figures, err = run(tmp_path, capsys)
+    assert code != 0 and not figures and "no such file" in err
+
+    write_record(tmp_path, two_pole(100, 1e6, 50e6), driver=-two_pole(30, 10e6, 40e6))
+    code, figures, err = run(tmp_path, capsys)
+    assert code != 0 and not figures and "not negative feedback" in err
 
 
 def test_sweep_from_high_to_low_frequency_gives_the_same_margin():

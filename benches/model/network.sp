@@ -25,7 +25,7 @@ vtank tank 0 {tank_cm}
 xrtankp tank tankp 0 rppd w=1u l=1u
 xrtankn tank tankn 0 rppd w=1u l=1u
 xlo tankp tankn eni enb ilo lop lon vdd 0 lo_buffer
-xcore lop lon d db keyon keyoff eni enb imix idrv rfout vdd 0 core
+xcore lop lon d db keyon keyoff eni enb imix idrv fb fb rfout vdd 0 core
 xvco_diode ivco ivco 0 0 sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; the VCO's mirror diode, so its branch keeps its level
 
 * ROUTING

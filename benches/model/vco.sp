@@ -25,7 +25,7 @@ xbias eni enb ivco ilo imix idrv vdd 0 bias
 xvco vtune eni enb kick ivco tankp tankn vdd 0 vco
 xlo tankp tankn eni enb ilo lop lon vdd 0 lo_buffer
 xdiv tankp tankn rst eni enb ck vdd 0 divider
-xcore lop lon d db keyon keyoff eni enb imix idrv rfout vdd 0 core
+xcore lop lon d db keyon keyoff eni enb imix idrv fb fb rfout vdd 0 core
 
 * ROUTING
 cw_tankp tankp 0 8f  ; tank to LO buffer and divider, 60 um of M5
