@@ -93,8 +93,8 @@ xrgnn rep gnn VSS rppd w=0.5u l=1.2u
 * 2/3 of dp with VDD/3, a level at which its PMOS pair keeps its tail in saturation at 1.08 V
 * and its output still reaches the 0.6 V that the PMOS gates need at ff_hot. The loop leaves
 * the core between FBO and FBI so that it can be broken in the extracted netlist.
-xrst dp FBO VSS rppd w=0.5u l=19u  ; 10 kohm
-xrsb FBI sensb VSS rppd w=0.5u l=38.5u  ; 20 kohm, FBI at 2/3 of dp
+xrst dp FBO VSS rppd w=0.5u l=9.4u  ; 5 kohm
+xrsb FBI sensb VSS rppd w=0.5u l=19u  ; 10 kohm, FBI at 2/3 of dp
 xmsb sensb ENI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; opens the divider in sleep
 xrrt VDD ref VSS rppd w=0.5u l=77.3u  ; 40 kohm
 xrrb ref refb VSS rppd w=0.5u l=38.5u  ; 20 kohm, VDD/3
@@ -110,11 +110,11 @@ xmphp gpp ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmphn gpn ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmphp
 
 * PMOS GATE PRESET
-* The amplifier would slew the gates from VSS on its 200 uA for over 10 ns, so for the first
-* 5 to 8 ns after EN a replica of xmp at the NMOS current drives them to about their final
-* level. An RC from ENI ends the preset, and the replica then draws nothing.
-xrpd ENI pdl VSS rppd w=0.5u l=39.7u  ; 20.6 kohm
-xcpd pdl VSS cap_cmim w=14u l=14u  ; 294 fF
+* The amplifier would slew the gates from VSS on its 200 uA for over 10 ns, so for about 6 ns
+* after EN a replica of xmp at the NMOS current drives them near their final level. An RC
+* from ENI ends the preset, and the replica then draws nothing.
+xrpd ENI pdl VSS rppd w=0.5u l=39.7u  ; 20.6 kohm, preset ends 5.8 to 6.4 ns after EN
+xmcpd VSS pdl VSS VSS sg13_lv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u  ; gate capacitor, 30 um2
 xmpdz pdl ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; discharge in sleep
 xmpd1n pdlb pdl VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u  ; weak pull-down, trips near 0.65 VDD
 xmpd1p pdlb pdl VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; detector
@@ -166,10 +166,6 @@ xmn dp gnp VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u
 xmp dp gpp VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u  ; the same 7 mA at 45 uA/um
 xmnd VSS gnn VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u  ; gate-load dummy of xmn, spends no current
 xmpd2 VDD gpn VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u  ; gate-load dummy of xmp
-* The dummies' drains sit on the rails, so caps of Cgd times the pair's gain of 3 stand in for
-* the Miller load that the driven gates carry.
-xcmn gnn VSS cap_cmim w=12.3u l=12.3u  ; 228 fF, 3 x 76 fF
-xcmp gpn VSS cap_cmim w=13.5u l=13.5u  ; 273 fF, 3 x 91 fF
 
 * OUTPUT BLOCK
 xcout dp RFOUT cap_cmim w=61u l=61u  ; 5.6 pF, 7 ohm at 4 GHz

@@ -354,6 +354,42 @@ Wider LO pair and a lifted LO level
    to 0.43 V against the tail and the off device conducted. A 128 um quad gave -14.7 % for twice
    the load on the LFSR's D and DB drivers. None was kept.
 
+Driver output bias from two open-loop currents
+   The drain load of 170 ohm carried the difference of a 7.2 mA NMOS copy and a 4.0 mA PMOS copy,
+   so dp sat at 0.62 V at tt and 0.47 V at ss_hot, and at ff, 1.08 V, 85 C with best-case
+   passives four mismatch samples gave 0.55 to 0.67 V and band power of -9.13 to -10.92 dBm.
+   A 3 % error in either copy moved dp by about 40 mV, and the shunt took a quarter of the
+   signal current. The shunt is gone and an amplifier now holds dp at VDD/2 (below).
+
+PMOS gates fed back from dp alone
+   The PMOS gates first took their DC from dp through 10 kohm, so dp settled at VDD less the
+   PMOS Vsg at the NMOS current: 0.46 V at tt and 0.27 V at ss_hot, where the NMOS is in
+   triode (scratch runs of enable, bias and core from sleep). Vsg follows the PMOS threshold and
+   not the supply, and no resistive network can move dp towards VDD/2 by the 0.02 to 0.29 V that
+   the corners need. An amplifier compares 2/3 of dp with VDD/3 and drives the PMOS gates.
+
+Amplifier inputs at VDD/4
+   With dp/2 against VDD/4 the amplifier's output could not rise past about 0.6 V, short of the
+   0.61 V that the PMOS gates need at ff_hot, and dp stayed 40 mV high there. The divider moved
+   to 2/3 of dp against VDD/3.
+
+Amplifier mirror at L 0.5 um
+   In weak inversion the mirror's output carried more current than its diode at 0.3 V more Vds,
+   which left FBI 28 mV above the reference at ff_hot. The mirror went to L 1 um and the pair to
+   16 um at L 0.5 um on a 200 uA tail, for a unity-gain frequency near 100 MHz.
+
+Filter cap on FBI
+   A 54 fF cap on FBI put the second pole near 100 MHz and the phase margin at 33 deg at
+   ff_hot. Without it, and with the divider at 10 and 20 kohm, the schematic gave 52 to 72 deg,
+   and the extracted core 41.6 deg at ff_hot, where the wiring of FBI adds its share. At 5 and
+   10 kohm the extracted core gives 51.4 to 70.4 deg (stability bench at the four corners).
+
+PMOS gates preset only while the kick ran
+   A replica of the PMOS at the NMOS current drove the gates only while the NMOS kick ran,
+   about 1.3 ns at tt, while the bias was still starting. The gates fell back to 0.23 V when the
+   kick ended and the amplifier then took over 25 ns to raise them, with dp near VDD. The
+   replica now drives them for about 6 ns after EN, timed by an RC of its own.
+
 Enable, divider and LFSR
 ------------------------
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Draws the Gazmit core (mixer, key switch, driver) from kit PCells into build/gds/core.gds."""
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -100,10 +101,15 @@ def label(net, level, x, y):
 # KIT DEVICES
 
 requests = {}
+turned = set()
 
 
-def device(pcell, **params):
+def device(pcell, turn=0, **params):
+    """A kit device by its PCell; a turned one (a long resistor) lies along the row."""
     name = pcell + "_" + "_".join(f"{key}{value}" for key, value in params.items()).replace(".", "p")
+    if turn:
+        name += "_turned"
+        turned.add(name)
     requests[name] = (pcell, params)
     return name
 
@@ -132,6 +138,11 @@ def make_pcells():
     for name in requests:
         source = gdstk.read_gds(str(folder / (name + ".gds")))
         cell = [c for c in source.cells if c.name == name][0]
+        if name in turned:
+            cell.name = name + "_upright"
+            upright, cell = cell, gdstk.Cell(name)
+            cell.add(gdstk.Reference(upright, rotation=math.pi / 2))
+            cell.flatten()
         library.add(cell)
         cells[name] = cell
     return cells
@@ -157,12 +168,16 @@ class Row:
     def add(self, name, nets, gate, tie=False):
         cell = cells[name]
         active = boxes(cell, ACTIV)
-        body = boxes(cell, (128, 0)) or active
+        # A turned resistor's contact heads stand beyond its body, so it is placed by its outline.
+        body = [sum(cell.bounding_box(), ())] if cell.name in turned else boxes(cell, (128, 0)) or active
         left = min(b[0] for b in body)
         dx, dy = self.cursor - left, self.y
         top.add(gdstk.Reference(cell, (dx, dy)))
         stripes = [(b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy) for b in boxes(cell, METALS["M1"])]
-        if cell.name.startswith("rppd"):
+        if cell.name in turned:
+            for stripe, net in zip(sorted(stripes), nets):
+                self.rise(net, stripe[0], stripe[2], stripe[1])
+        elif cell.name.startswith("rppd"):
             self.resistor(stripes, nets)
         else:
             gates = [(b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy) for b in boxes(cell, GATPOLY)]
@@ -288,17 +303,28 @@ DRIVE_P = device("pmos", w=160, l=0.13, ng=32)
 SOURCE_P = device("pmos", w=60, l=0.3, ng=8)
 INPUT_N = device("nmos", w=6, l=0.3, ng=2)
 MIRROR_N = device("nmos", w=9, l=0.3, ng=3)
-SINK_N = device("nmos", w=3.75, l=0.3, ng=1)
 REPLICA_N = device("nmos", w=5, l=0.13, ng=1)
 REPLICA_P = device("pmos", w=5, l=0.13, ng=1)
-SENSE_N = device("nmos", w=0.5, l=0.13, ng=1)
+SENSE_N = device("nmos", w=1.5, l=0.13, ng=1)
 SENSE_P = device("pmos", w=2, l=0.3, ng=1)
 KICK_N = device("nmos", w=20, l=0.13, ng=2)
 WIDE_N = device("nmos", w=2, l=0.13, ng=1)
 WIDE_P = device("pmos", w=2, l=0.13, ng=1)
-BUFFER_P = device("pmos", w=6, l=0.13, ng=1)
 GATE_BIAS = device("rppd", w=0.5, l=1.2)
-DRAIN_LOAD = device("rppd", w=4, l=2.35)
+SINK_N = device("nmos", w=6.75, l=0.3, ng=2)
+SWITCH_N = device("nmos", w=4, l=0.13, ng=1)
+WEAK_N = device("nmos", w=0.6, l=0.13, ng=1)
+DELAY_CAP = device("nmos", w=15, l=2, ng=1)
+LOAD_N = device("nmos", w=16, l=1, ng=2)
+STACK_P = device("pmos", w=8, l=0.13, ng=2)
+DETECT_P = device("pmos", w=4, l=0.13, ng=1)
+TAIL_P = device("pmos", w=40, l=0.3, ng=8)
+PAIR_P = device("pmos", w=16, l=0.5, ng=4)
+SENSE_TOP = device("rppd", w=0.5, l=9.4, turn=1)
+SENSE_BOTTOM = device("rppd", w=0.5, l=19, turn=1)
+REFERENCE_BOTTOM = device("rppd", w=0.5, l=38.5, turn=1)
+REFERENCE_TOP = device("rppd", w=0.5, l=77.3, turn=1)
+DELAY_R = device("rppd", w=0.5, l=39.7, turn=1)
 
 
 def nwell(row, top_y):
@@ -481,69 +507,129 @@ def driver(x, cap_y):
     pair_n.add(DRIVE_N, ["VSS"] * 25, "gnn")
     pair_n.close()
 
-    loads = Row(left, pair_n.bottom() - 2.0 - 8.4, ["rep", "prep", "VDD"],
-                [("gnp", 3.2, 3.8), ("gnn", 4.2, 4.8), ("gpp", 5.2, 5.8), ("gpn", 6.2, 6.8), ("dp", 7.2, 8.4)],
-                gap=1.0)
+    # The sense resistor lies along the row, from dp out to the FBO port.
+    loads = Row(left, pair_n.bottom() - 2.0 - 8.4, ["rep", "pb"],
+                [("FBO", 2.0, 2.6), ("gnp", 3.2, 3.8), ("gnn", 4.2, 4.8), ("gpp", 5.2, 5.8), ("gpn", 6.2, 6.8),
+                 ("dp", 7.2, 8.4)], gap=1.0)
     loads.add(GATE_BIAS, ("rep", "gnp"), None)
     loads.add(GATE_BIAS, ("rep", "gnn"), None)
-    loads.add(GATE_BIAS, ("prep", "gpp"), None)
-    loads.add(GATE_BIAS, ("prep", "gpn"), None)
-    loads.add(DRAIN_LOAD, ("VDD", "dp"), None)
+    loads.add(GATE_BIAS, ("pb", "gpp"), None)
+    loads.add(GATE_BIAS, ("pb", "gpn"), None)
+    loads.add(SENSE_TOP, ("FBO", "dp"), None)
     loads.close()
 
-    start = Row(left, loads.bottom() - 2.0 - 10.7, ["ENB", "ENI", "sense", "sense_b", "kick"],
-                [("VSS", 0.3, 0.9), ("gpp", 1.3, 1.9), ("gpn", 2.3, 2.9), ("prep", 3.3, 3.9), ("pdg", 4.3, 4.9),
-                 ("sense_b", 5.3, 5.9), ("kick", 6.3, 6.9), ("gnp", 7.3, 8.1), ("gnn", 8.5, 9.3),
+    start = Row(left, loads.bottom() - 2.0 - 10.7, ["ENB", "kick"],
+                [("VSS", 0.3, 0.9), ("gpp", 1.3, 1.9), ("gpn", 2.3, 2.9), ("gnp", 7.3, 8.1), ("gnn", 8.5, 9.3),
                  ("VDD", 9.7, 10.7)])
     start.add(SMALL_N, ("VSS", "gpp"), "ENB")
     start.add(SMALL_N, ("VSS", "gpn"), "ENB")
-    start.add(WIDE_N, ("prep", "pdg"), "ENI")
-    start.add(SMALL_N, ("VSS", "sense_b"), "sense")
-    start.add(WIDE_N, ("VSS", "kick"), "sense_b")
     start.add(KICK_N, ("gnp", "VDD", "gnp"), "kick")
     start.add(KICK_N, ("gnn", "VDD", "gnn"), "kick")
     start.close()
 
-    # The bias and start-up sources stand in a second column under the output cap, with a
-    # channel of their own. Nets that both columns use are linked in Metal4 at 0 to 7 um.
+    # The bias and preset sources stand in a second column under the output cap, and the
+    # kick's latch, the preset timer and the bias amplifier in a third beside it, each with a
+    # channel of its own. Nets that the columns share are linked in Metal4 at 0 to 8 um.
     beside = output[0] + 19.0
-    bias = Row(beside, 2.0, ["IDRV", "rep", "ENB"],
-               [("VSS", 0.3, 1.0), ("IDRV", 5.4, 6.0), ("pg", 6.4, 7.0), ("prep", 7.4, 8.0), ("rep", 8.4, 9.0),
-                ("sense", 9.4, 10.0)])
+    bias = Row(beside, 2.0, ["IDRV", "rep", "ENB", "preset"],
+               [("VSS", 0.3, 1.0), ("IDRV", 5.4, 6.0), ("pg", 6.4, 7.0), ("sinks", 7.4, 8.0), ("prep", 8.4, 9.0),
+                ("rep", 9.4, 10.0), ("sense", 10.4, 11.0), ("pb", 11.4, 12.0)])
     bias.add(SMALL_N, ("VSS", "IDRV"), "ENB")
     bias.add(INPUT_N, fingers("VSS", "IDRV", 1), "IDRV")
     bias.add(MIRROR_N, ["VSS", "pg", "VSS", "pg"], "IDRV")
-    bias.add(SINK_N, ("VSS", "prep"), "IDRV")
+    bias.add(SINK_N, ("sinks", "prep", "sinks"), "IDRV")
+    bias.add(SWITCH_N, ("VSS", "sinks"), "preset")
     bias.add(REPLICA_N, ("VSS", "rep"), "rep")
     bias.add(WIDE_N, ("VSS", "rep"), "ENB")
     bias.add(SENSE_N, ("VSS", "sense"), "rep")
-    bias.add(SMALL_N, ("VSS", "sense"), "ENB")
+    bias.add(SWITCH_N, ("prep", "pb"), "preset")
     bias.close()
 
-    source = Row(beside, bias.bottom() - 2.0 - 10.7, ["pg", "pdg", "ENI", "sense", "sense_b"],
-                 [("VDD", 0.3, 1.3), ("pg", 1.7, 2.5), ("rep", 2.9, 3.7), ("prep", 4.1, 4.7), ("pdg", 5.1, 5.7),
-                  ("sense", 6.1, 6.7), ("sense_b", 7.1, 7.7), ("kick", 8.1, 8.7)], tie="VDD")
+    source = Row(beside, bias.bottom() - 2.0 - 7.7, ["pg", "prep", "ENI"],
+                 [("VDD", 0.3, 1.3), ("pg", 1.7, 2.5), ("rep", 2.9, 3.7), ("prep", 4.1, 4.7), ("sense", 5.1, 5.7),
+                  ("VDD", 6.1, 7.1)], tie="VDD")
     source.add(SOURCE_P, fingers("VDD", "pg", 4), "pg")
     source.add(SOURCE_P, fingers("VDD", "rep", 4), "pg")
-    source.add(REPLICA_P, ("VDD", "prep"), "pdg")
-    source.add(SMALL_P, ("VDD", "pdg"), "ENI")
+    source.add(REPLICA_P, ("VDD", "prep"), "prep")
     source.add(SMALL_P, ("VDD", "pg"), "ENI")
     source.add(SENSE_P, ("VDD", "sense"), "pg")
-    source.add(WIDE_P, ("VDD", "sense_b"), "sense")
-    source.add(BUFFER_P, ("VDD", "kick"), "sense_b")
+    source.add(SMALL_P, ("VDD", "sense"), "ENI")
     source.close()
     nwell(source, 7.9)
 
+    third = max(bias.cursor, source.cursor) + 36.0
+    logic_n = Row(third, 2.0, ["sense", "sense_b", "done", "done_b", "ENB", "ENI", "pdl", "pdlb", "pdlc", "amir"],
+                  [("VSS", 0.3, 1.0), ("sense_b", 1.6, 2.2), ("done", 2.6, 3.2), ("done_b", 3.6, 4.2),
+                   ("kick", 4.6, 5.2), ("pdl", 5.6, 6.2), ("pdlb", 6.6, 7.2), ("pdlc", 7.6, 8.2),
+                   ("preset", 8.6, 9.2), ("sensb", 9.6, 10.2), ("refb", 10.6, 11.2), ("amir", 11.6, 12.2),
+                   ("pb", 12.6, 13.2), ("VSS", 13.6, 14.6)])
+    logic_n.add(SMALL_N, ("VSS", "sense_b"), "sense")
+    logic_n.add(SMALL_N, ("VSS", "done"), "ENB")
+    logic_n.add(SMALL_N, ("VSS", "done"), "done_b")
+    logic_n.add(SMALL_N, ("VSS", "done_b"), "sense_b")
+    logic_n.add(SMALL_N, ("VSS", "done_b"), "done")
+    logic_n.add(WIDE_N, ("VSS", "kick"), "done")
+    logic_n.add(WIDE_N, ("VSS", "kick"), "ENB")
+    logic_n.add(SMALL_N, ("VSS", "pdl"), "ENB")
+    logic_n.add(DELAY_CAP, ("VSS", "VSS"), "pdl")
+    logic_n.add(WEAK_N, ("VSS", "pdlb"), "pdl")
+    logic_n.add(SMALL_N, ("VSS", "pdlc"), "pdlb")
+    logic_n.add(SMALL_N, ("VSS", "preset"), "pdlc")
+    logic_n.add(SMALL_N, ("VSS", "preset"), "ENB")
+    logic_n.add(SMALL_N, ("VSS", "sensb"), "ENI")
+    logic_n.add(SMALL_N, ("VSS", "refb"), "ENI")
+    logic_n.add(LOAD_N, ("VSS", "amir", "VSS"), "amir")
+    logic_n.add(LOAD_N, ("VSS", "pb", "VSS"), "amir")
+    logic_n.close()
+
+    logic_p = Row(third, logic_n.bottom() - 2.0 - 15.7,
+                  ["sense", "done", "done_b", "sense_b", "ENB", "pdl", "pdlb", "pdlc", "pg", "FBI", "ref"],
+                  [("VDD", 0.3, 1.3), ("sense_b", 1.7, 2.3), ("lat1", 2.7, 3.3), ("done", 3.7, 4.3),
+                   ("lat2", 4.7, 5.3), ("done_b", 5.7, 6.3), ("lat3", 6.7, 7.3), ("kick", 7.7, 8.3),
+                   ("pdlb", 8.7, 9.3), ("pdlc", 9.7, 10.3), ("pr1", 10.7, 11.3), ("preset", 11.7, 12.3),
+                   ("atail", 12.7, 13.3), ("amir", 13.7, 14.3), ("pb", 14.7, 15.3)], tie="VDD")
+    logic_p.add(WIDE_P, ("VDD", "sense_b"), "sense")
+    logic_p.add(WIDE_P, ("VDD", "lat1"), "done_b")
+    logic_p.add(WIDE_P, ("lat1", "done"), "ENB")
+    logic_p.add(WIDE_P, ("VDD", "lat2"), "done")
+    logic_p.add(WIDE_P, ("lat2", "done_b"), "sense_b")
+    logic_p.add(STACK_P, ("VDD", "lat3", "VDD"), "ENB")
+    logic_p.add(STACK_P, ("lat3", "kick", "lat3"), "done")
+    logic_p.add(DETECT_P, ("VDD", "pdlb"), "pdl")
+    logic_p.add(WIDE_P, ("VDD", "pdlc"), "pdlb")
+    logic_p.add(DETECT_P, ("VDD", "pr1"), "ENB")
+    logic_p.add(DETECT_P, ("pr1", "preset"), "pdlc")
+    logic_p.add(TAIL_P, fingers("VDD", "atail", 4), "pg")
+    logic_p.add(PAIR_P, fingers("atail", "amir", 2), "FBI")
+    logic_p.add(PAIR_P, fingers("atail", "pb", 2), "ref")
+    logic_p.close()
+    nwell(logic_p, 15.5)
+
+    dividers = Row(third, logic_p.bottom() - 2.0 - 7.6, [],
+                   [("FBI", 1.6, 2.2), ("sensb", 2.6, 3.2), ("VDD", 3.6, 4.2), ("ref", 4.6, 5.2), ("refb", 5.6, 6.2),
+                    ("ENI", 6.6, 7.2), ("pdl", 7.6, 8.2)], gap=1.0)
+    dividers.add(SENSE_BOTTOM, ("sensb", "FBI"), None)
+    dividers.add(REFERENCE_TOP, ("ref", "VDD"), None)
+    dividers.add(REFERENCE_BOTTOM, ("refb", "ref"), None)
+    dividers.add(DELAY_R, ("pdl", "ENI"), None)
+    dividers.close()
+
     column = [pair_p, pair_n, loads, start]
-    rows = column + [bias, source]
-    bottom = min(start.bottom(), source.bottom())
-    shared = ["rep", "prep", "pdg", "sense", "sense_b", "kick"]
-    channel(["VSS", "VDD", "ENI", "ENB"] + shared, left - 19.0, start.bottom(), pair_p.y + 7.6, column)
-    channel(["VSS", "VDD", "ENI", "ENB", "IDRV", "pg"] + shared, output[0] - 3.0, source.bottom(), bias.y + 10.2,
-            [bias, source])
+    second = [bias, source]
+    thirds = [logic_n, logic_p, dividers]
+    rows = column + second + thirds
+    bottom = min(start.bottom(), source.bottom(), dividers.bottom())
+    shared = ["rep", "pb", "kick", "sense", "preset", "pg"]
+    channel(["VSS", "VDD", "ENI", "ENB", "FBO", "rep", "pb", "kick"], left - 19.0, start.bottom(), pair_p.y + 7.6,
+            column)
+    channel(["VSS", "VDD", "ENI", "ENB", "IDRV", "rep", "pb", "sense", "preset", "pg", "prep"], output[0] - 3.0,
+            source.bottom(), bias.y + 12.2, second)
+    channel(["VSS", "VDD", "ENI", "ENB", "FBI", "pb", "kick", "sense", "preset", "pg", "pdl", "sensb", "refb",
+             "sense_b", "done", "done_b", "pdlb", "pdlc", "amir", "ref"], third - 33.0, dividers.bottom(),
+            logic_n.y + 14.6, thirds)
     for index, net in enumerate(shared):
-        near, far = trunks[net][-2:]
-        wire(net, "M4", near[0], 1.2 * index, far[2], 1.2 * index + 0.8)
+        first, last = trunks[net][0], trunks[net][-1]
+        wire(net, "M4", first[0], 1.2 * index, last[2], 1.2 * index + 0.8)
 
     # Gate caps: bottom plates drop to the rows, and each phase's top plates are bridged in
     # TopMetal1 over the stack that brings the switch output up from Metal4.
@@ -566,7 +652,8 @@ def driver(x, cap_y):
     wire("dp", "TM1", output[0] - 6.0, 14.5, output[0] - 3.0, cap_y + 6.0)
     wire("dp", "TM1", output[0] - 6.0, cap_y + 3.0, output[0] + 3.0, cap_y + 6.0)
     wire("RFOUT", "M5", output[2], cap_y + 20.0, output[2] + 8.0, cap_y + 24.0)
-    return output[2] + 8.0, bottom
+    label("RFOUT", "M5", output[2] + 4.0, cap_y + 22.0)
+    return max(output[2] + 8.0, max(row.cursor for row in thirds) + 2.0), bottom
 
 
 # TOP
@@ -589,8 +676,7 @@ for net, rail, width in (("VSS", low - 8.0, 4.0), ("VDD", low - 13.0, 4.0), ("EN
 draw_wires()
 
 # PORTS
-label("RFOUT", "M5", right - 4.0, cap_y + 22.0)
-for port in "LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV VDD VSS".split():
+for port in "LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV FBO FBI VDD VSS".split():
     box = trunks[port][0]
     label(port, "M3", (box[0] + box[2]) / 2, box[3] - 0.5)
 (BUILD / "gds").mkdir(parents=True, exist_ok=True)
