@@ -90,9 +90,9 @@ echo trim_trials = $&trials
 
 * BURST
 alter vtune_in dc = $&tune
-save v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) v(xdut.keyon) i(vsup) v(vsup)
+save v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) v(xdut.keyon) i(vsup) v(vsup) v(xdut.xcore.xdriver.dp)
 tran 10p 125n
 let isup = -i(vsup)
-wrdata burst.txt v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) isup v(vsup) v(xdut.keyon)
+wrdata burst.txt v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) isup v(vsup) v(xdut.keyon) v(xdut.xcore.xdriver.dp)
 .endc
 .end

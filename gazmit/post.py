@@ -181,6 +181,7 @@ def burst(args):
                            f"{TRIM_TOLERANCE:.1%} of {CARRIER_HZ / 1e9:.2f} GHz")
     settle, _ = measure.frequency_settle(time, vco, at, tolerance=TRIM_TOLERANCE)
     keyon = column(table, "v(xdut.keyon)", "v(keyon)")
+    dp = column(table, "v(xdut.xcore.xdriver.dp)", "v(xdut.xcore.xdriver_dp)", "v(dp)")
     return {
         "chips_matched": measure.leading_matches(decided, reference),
         "chips_read": len(decided),
@@ -193,6 +194,7 @@ def burst(args):
         "carrier_ghz": carrier / 1e9,
         "f_settle_ns": settle * 1e9,
         "keyon_edge_ps": measure.rise_time(time, keyon, at) * 1e12,
+        "dp_v": measure.mean_between(time, dp, band_start, band_stop),
     }
 
 

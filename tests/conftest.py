@@ -52,12 +52,16 @@ class Burst:
         self.isup = np.full_like(t, supply)
         self.vsup = np.full_like(t, vdd)
         self.keyon = vdd * np.clip((t - release) / 50e-12, 0.0, 1.0)
+        self.dp = np.full_like(t, 0.6)
 
-    def write(self, path):
-        return write_wrdata(path, self.time, {
+    def vectors(self):
+        return {
             "v(en)": self.en, "v(rfout)": self.rfout, "v(tankp)": self.tankp, "v(tankn)": self.tankn,
             "v(ck)": self.ck, "v(d)": self.data, "isup": self.isup, "v(vsup)": self.vsup,
-            "v(keyon)": self.keyon})
+            "v(keyon)": self.keyon, "v(dp)": self.dp}
+
+    def write(self, path):
+        return write_wrdata(path, self.time, self.vectors())
 
 
 @pytest.fixture

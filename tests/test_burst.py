@@ -187,3 +187,43 @@ def test_rise_time_reads_the_first_edge_after_the_start():
     signal = 1.2 * np.where(time < 3e-9, early, late)
     assert measure.rise_time(time, signal, 3e-9) * 1e12 == pytest.approx(160.0, abs=2.0)
     assert measure.rise_time(time, 1.2 * early, 0.0) * 1e12 == pytest.approx(16.0, abs=2.0)
+
+
+def test_driver_output_dc_over_the_band_power_window(tmp_path, burst_factory, capsys):
+    # dp sits at 0.6 V through the chips and far off it before the release and after chip 100,
+    # so only the band power window reads 0.6 V.
+    burst = burst_factory()
+    end_of_chip_100 = burst.release + 100e-9 + 0.12e-9
+    burst.dp = np.where(burst.time < burst.release, 1.1, np.where(burst.time > end_of_chip_100 + 0.5e-9, 0.1, 0.6))
+    code, figures, _ = run_burst(tmp_path, burst, capsys)
+    assert code == 0
+    assert figures["dp_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_driver_output_dc_follows_the_node(tmp_path, burst_factory, capsys):
+    burst = burst_factory()
+    burst.dp = np.full_like(burst.time, 0.45)
+    assert run_burst(tmp_path, burst, capsys)[1]["dp_v"] == pytest.approx(0.45, abs=1e-3)
+    burst.dp = np.full_like(burst.time, 0.9)
+    assert run_burst(tmp_path, burst, capsys)[1]["dp_v"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_extracted_driver_output_name_is_read(tmp_path, burst_factory, capsys):
+    burst = burst_factory()
+    vectors = burst.vectors()
+    vectors["v(xdut.xcore.xdriver_dp)"] = np.full_like(burst.time, 0.52)
+    del vectors["v(dp)"]
+    write_wrdata(tmp_path / "burst.txt", burst.time, vectors)
+    assert post.main(["burst", "--dir", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["dp_v"]) == pytest.approx(0.52, abs=1e-3)
+
+
+def test_burst_without_driver_output_fails(tmp_path, burst_factory, capsys):
+    burst = burst_factory()
+    vectors = burst.vectors()
+    del vectors["v(dp)"]
+    write_wrdata(tmp_path / "burst.txt", burst.time, vectors)
+    assert post.main(["burst", "--dir", str(tmp_path)]) != 0
+    out = capsys.readouterr()
+    assert not out.out and "dp" in out.err
