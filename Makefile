@@ -7,9 +7,17 @@ CROSSING_BENCHES := tuning tuning_curve bias stability logic lockup burst
 MODEL_RUN := build/records/model_tt/spec/model/tt
 RECORDS := spectrum-period ook-20kbps ook-1mbps ook-10mbps
 TUNING_CORNERS := tt ss_hot ss_cold ff_hot
+GDS := build/gds/core.gds
+EXTRACTED := build/extracted/core_merged.spice
+MISMATCH_JOBS ?= 2
+MISMATCH_CORNERS := ss_hot,ff_low_hot_bcs
+MISMATCH_RUN := build/records/mismatch_burst
 
 .PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings spectra $(RECORDS) \
-	$(BENCHES) tuning-curve $(TUNING_CORNERS:%=tuning-curve-%)
+	$(BENCHES) tuning-curve $(TUNING_CORNERS:%=tuning-curve-%) mismatch-burst
+
+# A recipe that fails leaves no GDS or netlist behind that would pass for an up-to-date one.
+.DELETE_ON_ERROR:
 
 all: tables test
 
@@ -19,21 +27,27 @@ tables: build/tables/nmos_L0.5_tt.csv
 build/tables/nmos_L0.5_tt.csv: tools/tables.py
 	$(PYTHON) tools/tables.py --out build/tables
 
-# CORE LAYOUT
-layout:
+# CORE LAYOUT AND EXTRACTION
+# Every bench target depends on the merged netlist, so a bench never simulates the extraction of
+# an older layout or cell.
+layout: $(GDS)
+
+$(GDS): tools/layout_core.py tools/pcells.py
 	$(PYTHON) tools/layout_core.py
 
 # Magic extracts every finger as a transistor of its own. The simulated netlist merges them
 # back into the schematic's devices, with every extracted capacitor kept.
-extracted: layout
-	signoff extract signoff/core.toml core -D merged=
-	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+extracted: $(EXTRACTED)
 
-layout-png: layout
+$(EXTRACTED): $(GDS) cells/core.spice tools/merge_fingers.py
+	signoff extract signoff/core.toml core -D merged=
+	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice $@
+
+layout-png: $(GDS)
 	$(PYTHON) tools/plot_layout.py build/gds/core.gds doc/core_layout.png
 
 # BENCHES AT ONE CORNER
-$(BENCHES):
+$(BENCHES): $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # CROSSINGS
@@ -42,7 +56,7 @@ $(BENCHES):
 crossings: $(CROSSINGS:%=build/crossings/%.log)
 	$(PYTHON) tools/crossings_table.py build/crossings > doc/crossings.rst
 
-build/crossings/%.log: | extracted
+build/crossings/%.log: $(EXTRACTED)
 	mkdir -p build/crossings
 	-signoff sim crossings/gazmit.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
 		--out build/crossings/gazmit_$* > $@ 2>&1
@@ -52,7 +66,7 @@ build/crossings/%.log: | extracted
 # Outside CI. The model bench runs once at tt, and every record takes its block figures from that
 # run. Each record target prints its figures, and `make spectra` writes them all into doc/.
 
-$(MODEL_RUN)/model_blocks.json: | extracted
+$(MODEL_RUN)/model_blocks.json: $(EXTRACTED)
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/records/model_tt
 
 $(RECORDS): $(MODEL_RUN)/model_blocks.json
@@ -69,8 +83,20 @@ tuning-curve: $(TUNING_CORNERS:%=tuning-curve-%)
 	$(PYTHON) tools/plot_tuning.py $(TUNING_CORNERS:%=build/records/tuning_curve_%) \
 		--csv doc/tuning_curve.csv --png doc/tuning_curve.png
 
-$(TUNING_CORNERS:%=tuning-curve-%): tuning-curve-%: | extracted
+$(TUNING_CORNERS:%=tuning-curve-%): tuning-curve-%: $(EXTRACTED)
 	signoff sim $(CONFIG) tuning_curve --corner $* --samples 0 -j 1 --out build/records/tuning_curve_$*
+
+# MISMATCH BURST
+# Outside CI. The burst with eight fixed-seed mismatch samples at ss_hot and at ff, 1.08 V, 85 C
+# with best-case passives, besides the nominal run at each, one ngspice thread a run. A failed
+# sample is a row of the table, and the target then fails after writing it.
+mismatch-burst: $(EXTRACTED)
+	$(if $(filter 1 2 3 4,$(MISMATCH_JOBS)),,$(error MISMATCH_JOBS must be 1 to 4))
+	mkdir -p build/records
+	-signoff sim records/mismatch_burst.toml burst --corner $(MISMATCH_CORNERS) --samples 8 \
+		-j $(MISMATCH_JOBS) --out $(MISMATCH_RUN) > $(MISMATCH_RUN).log 2>&1
+	$(PYTHON) tools/mismatch_table.py $(MISMATCH_RUN) --corners $(MISMATCH_CORNERS) --samples 8 \
+		--out doc/mismatch_burst.rst
 
 # TESTS AND SIGN-OFF
 unit:
