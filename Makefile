@@ -93,10 +93,12 @@ $(TUNING_CORNERS:%=tuning-curve-%): tuning-curve-%: $(EXTRACTED)
 mismatch-burst: $(EXTRACTED)
 	$(if $(filter 1 2 3 4,$(MISMATCH_JOBS)),,$(error MISMATCH_JOBS must be 1 to 4))
 	mkdir -p build/records
-	-signoff sim records/mismatch_burst.toml burst --corner $(MISMATCH_CORNERS) --samples 8 \
-		-j $(MISMATCH_JOBS) --out $(MISMATCH_RUN) > $(MISMATCH_RUN).log 2>&1
+	run=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- cells benches crossings records signoff tools gazmit || run="$$run with uncommitted changes"; \
+	signoff sim records/mismatch_burst.toml burst --corner $(MISMATCH_CORNERS) --samples 8 -j $(MISMATCH_JOBS) \
+		--out $(MISMATCH_RUN) > $(MISMATCH_RUN).log 2>&1; \
 	$(PYTHON) tools/mismatch_table.py $(MISMATCH_RUN) --corners $(MISMATCH_CORNERS) --samples 8 \
-		--out doc/mismatch_burst.rst
+		--run "$$run" --out doc/mismatch_burst.rst
 
 # TESTS AND SIGN-OFF
 unit:
