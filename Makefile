@@ -36,10 +36,13 @@ $(GDS): tools/layout_core.py tools/pcells.py
 	$(PYTHON) tools/layout_core.py
 
 # Magic extracts every finger as a transistor of its own. The simulated netlist merges them
-# back into the schematic's devices, with every extracted capacitor kept.
+# back into the schematic's devices, with every extracted capacitor kept. The old netlists are
+# removed first, because signoff extract refuses a layout that does not match its schematic and
+# would leave them behind.
 extracted: $(EXTRACTED)
 
 $(EXTRACTED): $(GDS) cells/core.spice tools/merge_fingers.py
+	rm -f build/extracted/core.spice $@
 	signoff extract signoff/core.toml core -D merged=
 	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice $@
 
