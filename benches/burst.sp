@@ -89,10 +89,12 @@ echo vtune_v = $&tune
 echo trim_trials = $&trials
 
 * BURST
+* The driver's output is probed by its name in the flat extracted core (xdriver_dp), because
+* signoff renames probes of the drawn core only where the deck holds the core itself.
 alter vtune_in dc = $&tune
-save v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) v(xdut.keyon) i(vsup) v(vsup) v(xdut.xcore.xdriver.dp)
+save v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) v(xdut.keyon) i(vsup) v(vsup) v(xdut.xcore.xdriver_dp)
 tran 10p 125n
 let isup = -i(vsup)
-wrdata burst.txt v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) isup v(vsup) v(xdut.keyon) v(xdut.xcore.xdriver.dp)
+wrdata burst.txt v(en) v(rfout) v(xdut.tankp) v(xdut.tankn) v(xdut.ck) v(xdut.d) isup v(vsup) v(xdut.keyon) v(xdut.xcore.xdriver_dp)
 .endc
 .end
