@@ -14,7 +14,7 @@ MISMATCH_CORNERS := ss_hot,ff_low_hot_bcs
 MISMATCH_RUN := build/records/mismatch_burst
 
 .PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings spectra $(RECORDS) \
-	$(BENCHES) tuning-curve $(TUNING_CORNERS:%=tuning-curve-%) mismatch-burst
+	$(BENCHES) tuning-curve $(TUNING_CORNERS:%=tuning-curve-%) mismatch-burst stability-mismatch
 
 # A recipe that fails leaves no GDS or netlist behind that would pass for an up-to-date one.
 .DELETE_ON_ERROR:
@@ -102,6 +102,16 @@ mismatch-burst: $(EXTRACTED)
 		--out $(MISMATCH_RUN) > $(MISMATCH_RUN).log 2>&1; \
 	$(PYTHON) tools/mismatch_table.py $(MISMATCH_RUN) --corners $(MISMATCH_CORNERS) --samples 8 \
 		--run "$$run" --out doc/mismatch_burst.rst
+
+# STABILITY UNDER MISMATCH
+# Outside CI. The driver's dp, its loop and the kick's trip margin with eight fixed-seed mismatch
+# samples at the four corners and at ff, 1.08 V, 85 C with best-case passives; the log holds
+# every sample's figures.
+stability-mismatch: $(EXTRACTED)
+	mkdir -p build/records
+	signoff sim records/stability_mismatch.toml stability --samples 8 -j 2 \
+		--out build/records/stability_mismatch > build/records/stability_mismatch.log 2>&1; \
+		status=$$?; cat build/records/stability_mismatch.log; exit $$status
 
 # TESTS AND SIGN-OFF
 unit:

@@ -282,10 +282,10 @@ test, and "open" a case that is not closed.
    * - DR24
      - A loop inside the extracted core, or a break made in a copy, cannot be shown stable.
      - medium
-     - The driver sets its output DC without a loop: xrl carries the difference of two mirrored
-       currents. The bias loop is broken at the follower's gate by zero-valued probes in the
-       cell itself.
-     - stability bench at every corner
+     - The bias loop is broken at the follower's gate by zero-valued probes in the cell itself.
+       The driver's output-bias loop (DR26) leaves the core between its FBO and FBI ports, which
+       the transmitter joins, so the stability bench breaks it in the extracted netlist.
+     - stability bench at every corner; rows bias_stability and driver_stability
    * - DR25
      - A slow supply ramp with EN high leaves the LFSR off its seed, and nothing escapes the
        all-zero state.
@@ -305,3 +305,57 @@ test, and "open" a case that is not closed.
        operating point, in runs of 8.5 and 16.5 ns. The 124 runs took 29.5 core-minutes under
        ``signoff sim`` (-j 6), against about 117 before.
      - CPU time printed by .ci/run
+   * - DR26
+     - The driver's output DC was the difference of two open-loop currents in a 170 ohm shunt,
+       and band power fell under -10 dBm in mismatch samples at ff, 1.08 V, 85 C with best-case
+       passives.
+     - high
+     - The shunt is gone. An amplifier on a 200 uA tail compares 2/3 of dp with VDD/3 and drives
+       the PMOS gates, so dp sits at VDD/2 and the PMOS carries the NMOS current. The loop is
+       broken between FBO and FBI. A replica of the PMOS drives the gates for about 6 ns after
+       EN so that the loop starts near its final level.
+     - row driver_stability (at least 45 deg) at every corner; ``make mismatch-burst`` with
+       eight fixed-seed samples at ss_hot and at ff_low_hot_bcs, recorded in the mismatch note
+   * - DR27
+     - The driver's kick was an unlatched loop that stopped 60 mV short of the replica level,
+       and the dummy phase carried no Miller load.
+     - high
+     - The sense sets a NOR latch that sleep clears, and the kick is NOR(done, ENB), so it fires
+       once a wake-up. A 1.5 um sense device at a ninth of the replica density trips 170 to
+       207 mV below rep. The dummies still carry no Miller load: the driven gates see Cgd times a
+       gain of about 3 (76 and 91 fF of Cgd, so about 0.5 pF), which is stated here and in the
+       datasheet, and the carrier bench reads suppression with that imbalance in place.
+     - row kick_trip_margin (at least 100 mV) at every corner; rows carrier_suppression and
+       on_off; the mismatch burst
+   * - DR28
+     - After 3 ns of sleep the second burst settled 5 to 6 ns later than from a long sleep.
+     - high
+     - See the restart note and the failures. ``make restart`` runs the burst after 3, 10, 30
+       and 100 ns of sleep at the four corners.
+     - ``make restart``, recorded in the restart note and the datasheet
+   * - DR30
+     - A bench run after ``make layout`` simulated the previous extraction.
+     - low
+     - The GDS and the merged netlist are file targets with the layout script, the PCell tool,
+       the core schematic and the merge tool as prerequisites, and every bench target depends on
+       the merged netlist. The core_via fault's build is ``make extracted``.
+     - the Makefile; ``make -n burst`` after touching the layout script lists the layout and
+       the extraction
+   * - DR31
+     - CI did not print the pending list.
+     - medium
+     - .ci/run prints signoff/pending whole.
+     - .ci/run
+   * - DR32
+     - The core bench biased the drawn core with ideal tt currents at every corner.
+     - low
+     - The core bench takes IMIX and IDRV from the bias cell at the run's corner, enabled from
+       the operating point, and prints both currents.
+     - row core_on_off at every corner (core configuration)
+   * - DR33
+     - Sign-off's table labels rows of the extracted core as schematic.
+     - low
+     - The README and the datasheet say which netlist each row ran, read from the run's own
+       cells.spice, and note that sign-off's label says schematic for the rows that ran the
+       extracted core.
+     - README and datasheet

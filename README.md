@@ -95,11 +95,18 @@ records).
 - The VCO's PMOS cross-coupled gates are AC coupled and returned to VSS, with a PMOS tail at the
   top, so the 1.08 V stack is Vsd,tail + Vsd,p + Vgs,n.
 - The driver is a current-reuse pair: an NMOS and a PMOS take the same phase of the key switch
-  output through caps of their own and share one current into RFOUT. The other phase drives a
-  matched NMOS and PMOS gate-load dummy, so the mixer stays balanced. An rppd from VDD carries
-  the difference of the two mirrored currents and sets the output DC without a loop. In the
-  core alone the reuse gave only 0.6 to 0.8 dB, because the PMOS gates load a network that is
-  already set by capacitance.
+  output through caps of their own and share one current into RFOUT, with no resistive shunt.
+  The NMOS current is mirrored from IDRV. An amplifier compares 2/3 of the drain node dp with
+  VDD/3 and drives the PMOS gates, so dp sits at VDD/2, in the middle of both devices'
+  headroom, and the PMOS carries the NMOS current. Its loop leaves the core between FBO and FBI,
+  which the transmitter joins, so the stability bench breaks it in the extracted netlist (row
+  driver_stability). A replica of the PMOS at the NMOS current drives the PMOS gates for about
+  6 ns after EN, and source followers lift the NMOS gates until the replica node passes a sense
+  device, which then sets a latch that sleep clears, so the kick fires once a wake-up (row
+  kick_trip_margin, the trip's distance below the replica level). The other phase drives an
+  NMOS and PMOS gate-load dummy whose drains sit on the rails, so it lacks the Miller load of the
+  driven gates (Cgd of 76 and 91 fF times a gain of about 3). Removing the 170 ohm shunt gave
+  1.1 to 1.6 dB more band power over the corners.
 - The bias reference is a Delta-Vgs/R core with a follower and a PMOS mirror: the PTAT share
   over one rppd and a Vgs/R share over another sum to a current that is about flat over
   temperature, and every term scales as 1/R. A boost that flows mainly at 1.08 V and ss adds
