@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/gazmit.toml
 CORNER ?= tt
 BENCHES := varactor tuning bias stability carrier burst sleep logic lockup model
-CROSSINGS := ff_low_hot_bcs ff_low_hot_wcs ff_low_cold_bcs ff_low_cold_wcs ss_hot_bcs ss_cold_bcs ff_hot_wcs
+CROSSINGS := ff_low_hot_bcs ff_low_hot_wcs ff_low_cold_bcs ff_low_cold_wcs ss_hot_bcs ss_cold_bcs ff_hot_wcs ff_high_cold_bcs
 CROSSING_BENCHES := tuning tuning_curve bias stability logic lockup burst
 MODEL_RUN := build/records/model_tt/spec/model/tt
 RECORDS := spectrum-period ook-20kbps ook-1mbps ook-10mbps
@@ -55,7 +55,7 @@ $(BENCHES): $(EXTRACTED)
 
 # CROSSINGS
 # Outside CI. Each crossing runs in a folder of its own, one bench after another, so
-# `make -j 7 crossings` takes one core a crossing. A failed run is recorded, not fatal.
+# `make -j 8 crossings` takes one core a crossing. A failed run is recorded, not fatal.
 crossings: $(CROSSINGS:%=build/crossings/%.log)
 	$(PYTHON) tools/crossings_table.py build/crossings > doc/crossings.rst
 

@@ -19,16 +19,17 @@ CROSSINGS = {
     "ss_hot_bcs": "ss, 1.08 V, 85 C, best-case passives",
     "ss_cold_bcs": "ss, 1.08 V, -20 C, best-case passives",
     "ff_hot_wcs": "ff, 1.32 V, 85 C, worst-case passives",
+    "ff_high_cold_bcs": "ff, 1.32 V, -20 C, best-case passives",
 }
 
 FIGURES = {
     "tuning": ["f_high_ghz", "f_low_ghz", "start_ns", "amplitude_high_v"],
     "tuning_curve": ["f_vtune04_ghz", "f_vtune08_ghz"],
     "bias": ["start_ns", "reference_ua", "i_vco_ma", "i_lo_ma", "i_core_ma"],
-    "stability": ["bias_phase_margin_deg"],
+    "stability": ["bias_phase_margin_deg", "driver_phase_margin_deg", "kick_margin_mv", "driver_dp_v"],
     "logic": ["chips_matched", "db_errors"],
     "lockup": ["escape_chips", "sequence_chips"],
-    "burst": ["vtune_v", "chips_matched", "wake_ns", "band_power_dbm", "power_mw", "f_settle_ns"],
+    "burst": ["vtune_v", "chips_matched", "wake_ns", "band_power_dbm", "power_mw", "f_settle_ns", "dp_v"],
     "core": ["on_off_db"],
 }
 
