@@ -79,7 +79,17 @@ def cell(value, digits):
     return "" if value is None else f"{value:.{digits}f}"
 
 
-def table(runs):
+def crossing_runs(folder):
+    """(run folder, crossing) for every crossing that `make crossings` ran under folder."""
+    found = []
+    for run in sorted(Path(folder).glob("*_*")):
+        if run.is_dir() and (run / "spec").is_dir():
+            for bench in (run / "spec").iterdir():
+                found += [(run, corner.name) for corner in bench.iterdir() if corner.is_dir()]
+    return sorted(set(found))
+
+
+def table(runs, crossings=()):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 30 9 9 9 8 13", "",
              "   * - Parameter", "     - Conditions", "     - Min", "     - Typ", "     - Max", "     - Unit",
              "     - Source"]
@@ -88,6 +98,7 @@ def table(runs):
         reader = keyon_delay if name == "keyon_ns" else lambda runs, corner: printed(runs, bench, name, corner)
         by_corner = {corner: reader(runs, corner) for corner in CORNERS}
         everything = [value for values in by_corner.values() for value in values]
+        everything += [value for run, corner in crossings for value in reader([run], corner)]
         if not everything:
             missing.append(f"{bench}.{name}")
             continue
@@ -104,8 +115,13 @@ def main():
     parser.add_argument("--run", action="append", required=True, help="a signoff run folder, once for each")
     parser.add_argument("--name", required=True, help="words naming the run")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
+    parser.add_argument("--crossings", help="the folder of `make crossings`, whose runs widen min and max")
+    parser.add_argument("--crossings-name", help="words naming the crossings run")
     args = parser.parse_args()
-    lines, missing = table(args.run)
+    crossings = crossing_runs(args.crossings) if args.crossings else []
+    if args.crossings and not crossings:
+        sys.exit(f"datasheet_table: no crossing runs under {args.crossings}")
+    lines, missing = table(args.run, crossings)
     if missing:
         sys.exit("datasheet_table: no figure for " + ", ".join(missing))
     path = Path(args.datasheet)
@@ -115,6 +131,11 @@ def main():
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     note = [f"Min and max over the four corners of the sign-off, typ at tt, from {args.name}.", ""]
+    if crossings:
+        names = sorted({corner for _, corner in crossings})
+        note = [f"Typ at tt, min and max over the four corners of the sign-off ({args.name}) and over the "
+                f"crossings {', '.join(names)} ({args.crossings_name or args.crossings}), which run every "
+                "bench but the carrier, sleep and model benches.", ""]
     path.write_text(head + BEGIN + "\n\n" + "\n".join(note + lines) + "\n\n" + END + tail)
 
 
