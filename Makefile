@@ -7,9 +7,12 @@ CROSSING_BENCHES := tuning tuning_curve bias stability logic lockup burst
 MODEL_RUN := build/records/model_tt/spec/model/tt
 RECORDS := spectrum-period ook-20kbps ook-1mbps ook-10mbps
 TUNING_CORNERS := tt ss_hot ss_cold ff_hot
+RESTART_CORNERS := tt ss_hot ss_cold ff_hot
+RESTART_SLEEPS := 3 10 30 100
+RESTART_RUNS := $(foreach corner,$(RESTART_CORNERS),$(foreach sleep,$(RESTART_SLEEPS),$(corner)-$(sleep)))
 
 .PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings spectra $(RECORDS) \
-	$(BENCHES) tuning-curve $(TUNING_CORNERS:%=tuning-curve-%)
+	$(BENCHES) tuning-curve $(TUNING_CORNERS:%=tuning-curve-%) restart $(RESTART_RUNS:%=restart-%)
 
 all: tables test
 
@@ -71,6 +74,17 @@ tuning-curve: $(TUNING_CORNERS:%=tuning-curve-%)
 
 $(TUNING_CORNERS:%=tuning-curve-%): tuning-curve-%: | extracted
 	signoff sim $(CONFIG) tuning_curve --corner $* --samples 0 -j 1 --out build/records/tuning_curve_$*
+
+# RESTART
+# Outside CI. Each corner and sleep is its own run of one ngspice thread, so `make -j 4 restart`
+# takes four cores. A failed run is recorded in the table, and the table then ends the target
+# with an error.
+restart: $(RESTART_RUNS:%=restart-%)
+	$(PYTHON) tools/restart_table.py build/records/restart --rst doc/restart.rst --png doc/restart.png
+
+$(RESTART_RUNS:%=restart-%): restart-%: | extracted
+	-signoff sim records/restart.toml restart --corner $(word 1,$(subst -, ,$*)) --samples 0 -j 1 \
+		--at sleep=$(word 2,$(subst -, ,$*)) --out build/records/restart/$*
 
 # TESTS AND SIGN-OFF
 unit:

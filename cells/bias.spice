@@ -58,6 +58,7 @@ xboostdrv IDRV lowgate VDD VDD sg13_lv_pmos w=1u l=0.3u m=26 as=0.34p ad=0.34p p
 xofflow lowgate ENI VDD VDD sg13_lv_pmos w=1u l=0.13u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   ; minimum, holds the boost gate at VDD
 xoffsense sgate ENI VDD VDD sg13_lv_pmos w=1u l=0.13u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   ; minimum, holds the sense gate at VDD
 xoffswitch senseswitch ENI VDD VDD sg13_lv_pmos w=1u l=0.13u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; minimum, holds the sense branch foot at VDD
+xoffstart start ENI VDD VDD sg13_lv_pmos w=1u l=0.13u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   ; minimum, re-arms the start-up as soon as ENI falls
 xoffgate pgate ENI VDD VDD sg13_lv_pmos w=2u l=0.13u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                    ; 2 um, clears pgate quickly when ENI falls
 xoffcore core ENB VSS VSS sg13_lv_nmos w=1u l=0.13u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                     ; minimum, holds a gate node
 xoffref ref_gate ENB VSS VSS sg13_lv_nmos w=1u l=0.13u m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                  ; minimum, holds a gate node

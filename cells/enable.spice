@@ -45,7 +45,7 @@ xr0p r0 e1 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xr0n r0 e1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half of xr0p
 xrr1 r0 r1 VSS rppd w=0.5e-6 l=32.5e-6  ; 16.9 kohm
 xcr1 r1 VSS cap_cmim w=20e-6 l=20e-6  ; 600 fF, RC about 10.1 ns
-xzr1 r1 e1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; discharge in sleep
+xzr1 r1 e1 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; empties the 600 fF inside a 3 ns sleep at ss_cold
 xr2p r2 r1 VDD VDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; same as k2, release 10.2 ns (ff_hot) to 13.6 ns (ss_hot)
 xr2n r2 r1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; as xk2n
 xr3p r3 r2 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; squares the edge

@@ -462,3 +462,44 @@ def lockup_escape(chips, taps=(14, 15), least_run=45):
     if run < least_run:
         raise MeasureError(f"only {run} chips follow the escape at chip {escape}, fewer than {least_run}")
     return escape, run
+
+
+# RESTART
+
+def restart_edges(time, enable):
+    """First rise, fall and second rise of an enable record that starts low and is high, low, then high again."""
+    time = np.asarray(time, dtype=float)
+    enable = np.asarray(enable, dtype=float)
+    if time.ndim != 1 or enable.shape != time.shape or time.size < 16:
+        raise MeasureError("the enable record is garbled: time and enable differ in length or are too short")
+    if np.max(enable) - np.min(enable) < 0.2:
+        raise MeasureError("enable never switches")
+    level = 0.5 * (np.max(enable) + np.min(enable))
+    rises = crossings(time, enable, level)
+    falls = crossings(time, enable, level, rising=False)
+    if rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
+        raise MeasureError(f"enable must rise, fall and rise again, and it rises {rises.size} and falls "
+                           f"{falls.size} times")
+    return float(rises[0]), float(falls[0]), float(rises[1])
+
+
+def settle_against(starts, envelope, period, enable_at, final, stop, band_db=1.0, least_chips=4):
+    """Time from enable to the first chip after which every whole chip before stop stays within band_db of final.
+
+    For a burst cut short by enable falling, whose own last chips cannot give the final level.
+    Fails when fewer than least_chips whole chips before stop lie in the band.
+    """
+    if final <= 0:
+        raise MeasureError("the final envelope is not positive")
+    starts = np.asarray(starts, dtype=float)
+    envelope = np.asarray(envelope, dtype=float)
+    count = int(np.count_nonzero(starts + period <= stop))
+    if count < least_chips:
+        raise MeasureError(f"only {count} whole chips before the burst ends")
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(np.maximum(envelope[:count], 1e-30) / final)
+    outside = np.nonzero(np.abs(level) > band_db)[0]
+    index = int(outside[-1]) + 1 if outside.size else 0
+    if count - index < least_chips:
+        raise MeasureError(f"fewer than {least_chips} chips lie within {band_db} dB of final before the burst ends")
+    return float(starts[index] - enable_at), index

@@ -279,8 +279,70 @@ def stability(args):
     return {"bias_phase_margin_deg": margin, "unity_gain_mhz": unity / 1e6, "dc_loop_gain_db": dc}
 
 
+def restart(args):
+    """The burst after a sleep, judged as the burst bench judges its own, from the second EN rise.
+
+    The first burst lasts only until EN falls, so its wake-up is read against the final envelope
+    of the second, over the whole chips before the fall.
+    """
+    table = read_wrdata(folder(args) / "restart.txt", columns=["v(en)", "v(rfout)", "isup", "v(vsup)"])
+    time = table["time"]
+    rfout = table["v(rfout)"]
+    vco = column(table, "v(xdut.tankp)", "v(tankp)") - column(table, "v(xdut.tankn)", "v(tankn)")
+    clock = column(table, "v(xdut.ck)", "v(ck)")
+    data = column(table, "v(xdut.d)", "v(d)")
+    first, fall, second = measure.restart_edges(time, table["v(en)"])
+
+    # SECOND BURST
+    edges, period = measure.chip_edges(time, clock, after=second)
+    latency = measure.clock_to_data(time, edges, data, period)
+    reference = prbs.chips(CHIPS)
+    decided = measure.recover_chips(measure.chip_phasors(time, rfout, vco, edges[:CHIPS], period, latency),
+                                    reference)
+    starts, envelope, chip_one = measure.chip_envelope(time, rfout, edges, period, second, latency)
+    try:
+        wake, final, woken = measure.wake_time(starts, envelope, chip_one, second)
+    except MeasureError as error:
+        if "outside" not in str(error):
+            raise
+        woken = chip_one
+        final = float(np.mean(envelope[chip_one + 59:chip_one + CHIPS]))
+        wake = float(starts[chip_one + CHIPS - 1] + period - second)
+        print(f"restart: {error}, so wake_ns is the end of chip {CHIPS} as a lower bound", file=sys.stderr)
+    band_start = starts[min(max(woken, chip_one), chip_one + 59)]
+    band_stop = edges[CHIPS - 1] + latency
+    carrier = measure.frequency(time, vco, band_start, band_stop)
+    if abs(carrier / CARRIER_HZ - 1) > TRIM_TOLERANCE:
+        raise MeasureError(f"the carrier is {carrier / 1e9:.4f} GHz over the chips, outside "
+                           f"{TRIM_TOLERANCE:.1%} of {CARRIER_HZ / 1e9:.2f} GHz")
+
+    # FIRST BURST
+    first_edges, _ = measure.chip_edges(time, clock, after=first)
+    first_edges = first_edges[first_edges + latency <= fall]
+    if first_edges.size < 5:
+        raise MeasureError(f"the first burst holds {first_edges.size} chips before enable falls")
+    first_starts, first_envelope, _ = measure.chip_envelope(time, rfout, first_edges, period, first, latency)
+    first_wake, _ = measure.settle_against(first_starts, first_envelope, period, first, final, fall)
+    first_decided = measure.recover_chips(
+        measure.chip_phasors(time, rfout, vco, first_edges, period, latency), prbs.chips(first_edges.size))
+    return {
+        "chips_matched": measure.leading_matches(decided, reference),
+        "chips_read": len(decided),
+        "wake_ns": wake * 1e9,
+        "sleep_ns": (second - fall) * 1e9,
+        "first_wake_ns": first_wake * 1e9,
+        "first_chips_matched": measure.leading_matches(first_decided, prbs.chips(first_edges.size)),
+        "first_chips_read": len(first_decided),
+        "chip1_start_ns": (edges[0] + latency - period - second) * 1e9,
+        "first_chip1_start_ns": (first_edges[0] + latency - period - first) * 1e9,
+        "envelope_mv": final * 1e3,
+        "band_power_dbm": measure.band_power_dbm(time, rfout, band_start, band_stop),
+        "carrier_ghz": carrier / 1e9,
+    }
+
+
 BENCHES = {"tuning": tuning, "bias": bias, "stability": stability, "carrier": carrier, "burst": burst,
-           "logic": logic, "lockup": lockup, "sleep": sleep, "core": core}
+           "logic": logic, "lockup": lockup, "sleep": sleep, "core": core, "restart": restart}
 
 
 def main(argv=None):
