@@ -7,6 +7,9 @@ CROSSING_BENCHES := tuning tuning_curve bias stability logic lockup burst
 MODEL_RUN := build/records/model_tt/spec/model/tt
 RECORDS := spectrum-period ook-20kbps ook-1mbps ook-10mbps
 TUNING_CORNERS := tt ss_hot ss_cold ff_hot
+RESTART_CORNERS := tt ss_hot ss_cold ff_hot
+RESTART_SLEEPS := 3 10 30 100
+RESTART_RUNS := $(foreach corner,$(RESTART_CORNERS),$(foreach sleep,$(RESTART_SLEEPS),$(corner)-$(sleep)))
 GDS := build/gds/core.gds
 EXTRACTED := build/extracted/core_merged.spice
 MISMATCH_JOBS ?= 2
@@ -14,7 +17,7 @@ MISMATCH_CORNERS := ss_hot,ff_low_hot_bcs
 MISMATCH_RUN := build/records/mismatch_burst
 
 .PHONY: all tables layout extracted layout-png test unit check burst lock clean crossings spectra $(RECORDS) \
-	$(BENCHES) tuning-curve $(TUNING_CORNERS:%=tuning-curve-%) mismatch-burst stability-mismatch
+	$(BENCHES) tuning-curve $(TUNING_CORNERS:%=tuning-curve-%) mismatch-burst stability-mismatch restart $(RESTART_RUNS:%=restart-%)
 
 # A recipe that fails leaves no GDS or netlist behind that would pass for an up-to-date one.
 .DELETE_ON_ERROR:
@@ -112,6 +115,17 @@ stability-mismatch: $(EXTRACTED)
 	signoff sim records/stability_mismatch.toml stability --samples 8 -j 2 \
 		--out build/records/stability_mismatch > build/records/stability_mismatch.log 2>&1; \
 		status=$$?; cat build/records/stability_mismatch.log; exit $$status
+
+# RESTART
+# Outside CI. Each corner and sleep is its own run of one ngspice thread, so `make -j 4 restart`
+# takes four cores. A failed run is recorded in the table, and the table then ends the target
+# with an error.
+restart: $(RESTART_RUNS:%=restart-%)
+	$(PYTHON) tools/restart_table.py build/records/restart --rst doc/restart.rst --png doc/restart.png
+
+$(RESTART_RUNS:%=restart-%): restart-%: $(EXTRACTED)
+	-signoff sim records/restart.toml restart --corner $(word 1,$(subst -, ,$*)) --samples 0 -j 1 \
+		--at sleep=$(word 2,$(subst -, ,$*)) --out build/records/restart/$*
 
 # TESTS AND SIGN-OFF
 unit:
