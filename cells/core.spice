@@ -83,7 +83,7 @@ xmin IDRV IDRV VSS VSS sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u
 xmup pg IDRV VSS VSS sg13_lv_nmos w=9u l=0.3u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u  ; three fingers to the two of xmin, 300 uA
 xmpd pg pg VDD VDD sg13_lv_pmos w=60u l=0.3u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u  ; 5 uA/um, low Vsd,sat so xmps holds at 1.08 V
 xmps rep pg VDD VDD sg13_lv_pmos w=60u l=0.3u ng=8 as=13.65p ad=11.4p ps=78.64u pd=63.04u  ; as xmpd
-xmrep rep rep VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; one finger of xmn, 1/24
+xmrep rep rep VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u  ; 1/25 of xmn, 7.5 mA
 xrgnp rep gnp VSS rppd w=0.5u l=1.2u  ; 760 ohm
 xrgnn rep gnn VSS rppd w=0.5u l=1.2u
 
@@ -119,15 +119,18 @@ xmpdz pdl ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmpd1n pdlb pdl VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u  ; weak pull-down, trips near 0.65 VDD
 xmpd1p pdlb pdl VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; detector
 xmpd2n pdlc pdlb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
-xmpd2p pdlc pdlb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; twice xmpd2n
+xmpd2p pdlc pdlb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, for its leakage in sleep
 xmpr1 preset pdlc VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NOR of pdlc and ENB
 xmpr2 preset ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmpr1
-xmpr3 preset pdlc pr1 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; two in series
-xmpr4 pr1 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xmpr3
-xmsink prep IDRV sinks VSS sg13_lv_nmos w=6.75u l=0.3u ng=2 as=1.2p ad=1.2p ps=8.4u pd=8.4u  ; 225 uA, 9/8 of xmin
+xmpr3 preset pdlc pr1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; two in series
+xmpr4 pr1 ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xmpr3
+xmsink prep IDRV sinks VSS sg13_lv_nmos w=7u l=0.3u ng=2 as=1.24p ad=1.24p ps=8.6u pd=8.6u  ; 233 uA, 7/6 of xmin
 xmsinks sinks preset VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; opens the sink after the preset
-xmprep prep prep VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; one finger of xmp, 1/32
-xmlink pb preset prep VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; links the replica during the preset
+xmprep prep prep VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; one finger of xmp, 1/32, 7.5 mA at 233 uA
+* The link is two devices in series because prep floats to VDD in sleep, and a single one
+* leaked 10 nA into the gate holds at ff_hot.
+xmlink1 pb preset linkm VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; links the replica during the preset
+xmlink2 linkm preset prep VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; as xmlink1
 
 * NMOS GATE START-UP
 * Followers lift the NMOS gates toward the replica level until rep passes the sense device,
@@ -137,7 +140,7 @@ xmsp sense pg VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xmsn sense rep VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; a ninth of the replica density, trips well below rep
 xmson sense ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds sense high in sleep
 xmi1n sense_b sense VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
-xmi1p sense_b sense VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; twice xmi1n for mobility
+xmi1p sense_b sense VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, for its leakage in sleep
 * LATCH
 xmla1 done ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum NOR
 xmla2 done done_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmla1
@@ -150,10 +153,13 @@ xmlb4 lat2 done VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 * KICK
 xmkn1 kick done VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; ends the kick in 50 ps
 xmkn2 kick ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xmkn1
-xmkp1 kick done lat3 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; two in series into the follower gates
-xmkp2 lat3 ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; as xmkp1
-xmkp VDD kick gnp VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; about 3 mA into 1.5 pF
-xmkn VDD kick gnn VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; as xmkp
+xmkp1 kick done lat3 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; two in series into the follower gates
+xmkp2 lat3 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xmkp1
+* The followers draw from a supply that sleep opens, because with VDD on their drains they
+* leaked 150 nA at ff_hot.
+xmkvdd kvdd ENB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; carries both followers, open in sleep
+xmkp kvdd kick gnp VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; about 3 mA into 1.5 pF
+xmkn kvdd kick gnn VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; as xmkp
 
 * SLEEP HOLDS
 xmoff1 IDRV ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum hold, leakage only
@@ -162,8 +168,8 @@ xmoff3 rep ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 
 * CURRENT-REUSE PAIR
 * Both gates take the same phase, so one current gives gm,n + gm,p.
-xmn dp gnp VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u  ; 7 mA at 58 uA/um, gm/ID 7 at L 0.13 tt
-xmp dp gpp VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u  ; the same 7 mA at 45 uA/um
+xmn dp gnp VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u  ; 7.5 mA at 63 uA/um, gm/ID 7 at L 0.13 tt
+xmp dp gpp VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u  ; the same 7.5 mA at 47 uA/um
 xmnd VSS gnn VSS VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u  ; gate-load dummy of xmn, spends no current
 xmpd2 VDD gpn VDD VDD sg13_lv_pmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.76u pd=172.16u  ; gate-load dummy of xmp
 

@@ -17,8 +17,8 @@ vco        VTUNE ENI ENB KICK IBIAS OUTP OUTN VDD VSS             OUTP/OUTN are 
 lo_buffer  INP INN ENI ENB IBIAS LOP LON VDD VSS                  INP/INN on the tank nodes
 divider    INP INN RST ENI ENB CK VDD VSS                         INP/INN on the tank nodes
 lfsr       CK RST D DB VDD VSS                                    D is stage 15
-core       LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV RFOUT      mixer, key_switch and driver
-           VDD VSS
+core       LOP LON D DB KEYON KEYOFF ENI ENB IMIX IDRV FBO FBI    mixer, key_switch and driver; FBO
+           RFOUT VDD VSS                                          and FBI are joined outside (fb)
 ========== ====================================================== =====================================
 
 The core holds three subcircuits, wired inside it through mixp/mixn (mixer outputs) and sop/son
@@ -29,8 +29,9 @@ Subcircuit Ports (in order)                                       Notes
 ========== ====================================================== =====================================
 mixer      LOP LON D DB ENI ENB IMIX OUTP OUTN VDD VSS            180 ohm rppd loads
 key_switch INP INN KEYON KEYOFF sop son VSS                       series, shunt, series NMOS at VSS
-driver     INP INN ENI ENB IDRV RFOUT VDD VSS                     INP drives the current-reuse pair,
-                                                                  INN its gate-load dummies
+driver     INP INN ENI ENB IDRV FBO FBI RFOUT VDD VSS             INP drives the current-reuse pair,
+                                                                  INN its gate-load dummies; FBO to
+                                                                  FBI closes the output-bias loop
 ========== ====================================================== =====================================
 
 Top-level nets
@@ -49,6 +50,7 @@ ivco      bias         reference current into the VCO's mirror diode (100 uA)
 ilo       bias         reference current into the LO buffer's mirror diode (50 uA)
 imix      bias         reference current into the mixer's mirror diode (100 uA)
 idrv      bias         reference current into the driver's mirror diode (200 uA)
+fb        core         the driver's output-bias loop, from FBO (dp through 5 kohm) to FBI
 tankp/n   vco          tank nodes, 4 GHz
 lop, lon  lo_buffer    LO into the mixer's lower pair
 ck        divider      chip clock, 1 GHz

@@ -390,6 +390,23 @@ PMOS gates preset only while the kick ran
    kick ended and the amplifier then took over 25 ns to raise them, with dp near VDD. The
    replica now drives them for about 6 ns after EN, timed by an RC of its own.
 
+Band power at -9.03 dBm in one mismatch sample
+   With the shunt gone and 7.2 mA in the pair, the mismatch burst gave -7.33 to -9.03 dBm at ff,
+   1.08 V, 85 C with best-case passives (``make mismatch-burst`` on 3f8e955), one sample short
+   of the -9 dBm target. That sample also drew the least supply power, so the spread comes from
+   the blocks' bias currents (dp stayed within 0.531 to 0.541 V). The pair went to 7.5 mA (a
+   4.8 um replica), which put that sample at -8.58 dBm (scratch run of its first two samples).
+
+Sleep current of the new driver logic
+   The latch, the preset timer and the amplifier's switches raised the sleep current at ff_hot
+   from 7.73 to 7.77 uA. A sleep operating point of the core with one device opened at a time
+   (scratch, schematic core) put 23 nA on the kick NOR's PMOS stack, 11 nA on the preset NOR's,
+   7.5 nA on each of two 2 um PMOS and 10 nA on the replica link, whose far end floats to VDD.
+   Longer NMOS at L 0.25 um leaked more, not less. The same run showed 74 nA in each NMOS kick
+   follower, whose drains sat on VDD. The followers now draw from a PMOS switch that sleep
+   opens, the link is two devices in series and the PMOS of the logic are narrower, which
+   brought the sleep bench at ff_hot to 7.66 uA.
+
 Enable, divider and LFSR
 ------------------------
 

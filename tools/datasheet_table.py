@@ -38,6 +38,11 @@ ROWS = [
     ("Bias start", "EN to reference within 1 %", "bias", "start_ns", "ns", 3, "schematic bias"),
     ("Bias loop phase margin", "loop broken at the follower's gate", "stability", "bias_phase_margin_deg", "deg",
      1, "schematic bias"),
+    ("Driver output DC", "dp over the band power window", "burst", "dp_v", "V", 3, "extracted core"),
+    ("Driver loop phase margin", "loop broken between FBO and FBI", "stability", "driver_phase_margin_deg", "deg",
+     1, "extracted core"),
+    ("Driver kick trip margin", "settled rep less the trip level", "stability", "kick_margin_mv", "mV", 0,
+     "extracted core"),
     ("Core on/off ratio", "core alone, LO at 4.00 GHz", "core", "on_off_db", "dB", 1, "extracted core"),
     ("LFSR lock-up escape", "from the all-zero state", "lockup", "escape_chips", "chips", 0, "schematic LFSR"),
     ("Band power, model", "40 chips from 20 ns after EN", "model", "model_band_power_dbm", "dBm", 2, "model"),
@@ -75,6 +80,18 @@ def keyon_delay(runs, corner):
     return values
 
 
+def netlist(runs, bench, source):
+    """The source as written, unless it claims the extracted core and the run's netlist is the schematic's."""
+    if "extracted core" not in source:
+        return source
+    for run in runs:
+        cells = Path(run) / "spec" / bench / "tt" / "cells.spice"
+        if cells.is_file():
+            return source if "extracted" in cells.read_text(errors="replace") else source.replace(
+                "extracted core", "schematic core")
+    return None
+
+
 def cell(value, digits):
     return "" if value is None else f"{value:.{digits}f}"
 
@@ -99,14 +116,14 @@ def table(runs, crossings=()):
         by_corner = {corner: reader(runs, corner) for corner in CORNERS}
         everything = [value for values in by_corner.values() for value in values]
         everything += [value for run, corner in crossings for value in reader([run], corner)]
-        if not everything:
+        if not everything or netlist(runs, bench, source) is None:
             missing.append(f"{bench}.{name}")
             continue
         typical = by_corner["tt"]
         typ = float(sorted(typical)[len(typical) // 2]) if typical else None
         lines += [f"   * - {words}", f"     - {conditions}", f"     - {cell(min(everything), digits)}",
                   f"     - {cell(typ, digits)}", f"     - {cell(max(everything), digits)}", f"     - {unit}",
-                  f"     - {source}"]
+                  f"     - {netlist(runs, bench, source)}"]
     return lines, missing
 
 

@@ -303,7 +303,7 @@ DRIVE_P = device("pmos", w=160, l=0.13, ng=32)
 SOURCE_P = device("pmos", w=60, l=0.3, ng=8)
 INPUT_N = device("nmos", w=6, l=0.3, ng=2)
 MIRROR_N = device("nmos", w=9, l=0.3, ng=3)
-REPLICA_N = device("nmos", w=5, l=0.13, ng=1)
+REPLICA_N = device("nmos", w=4.8, l=0.13, ng=1)
 REPLICA_P = device("pmos", w=5, l=0.13, ng=1)
 SENSE_N = device("nmos", w=1.5, l=0.13, ng=1)
 SENSE_P = device("pmos", w=2, l=0.3, ng=1)
@@ -311,12 +311,13 @@ KICK_N = device("nmos", w=20, l=0.13, ng=2)
 WIDE_N = device("nmos", w=2, l=0.13, ng=1)
 WIDE_P = device("pmos", w=2, l=0.13, ng=1)
 GATE_BIAS = device("rppd", w=0.5, l=1.2)
-SINK_N = device("nmos", w=6.75, l=0.3, ng=2)
+SINK_N = device("nmos", w=7, l=0.3, ng=2)
+LINK_N = device("nmos", w=8, l=0.13, ng=1)
 SWITCH_N = device("nmos", w=4, l=0.13, ng=1)
 WEAK_N = device("nmos", w=0.6, l=0.13, ng=1)
 DELAY_CAP = device("nmos", w=15, l=2, ng=1)
 LOAD_N = device("nmos", w=16, l=1, ng=2)
-STACK_P = device("pmos", w=8, l=0.13, ng=2)
+KICK_SUPPLY = device("pmos", w=24, l=0.13, ng=4)
 DETECT_P = device("pmos", w=4, l=0.13, ng=1)
 TAIL_P = device("pmos", w=40, l=0.3, ng=8)
 PAIR_P = device("pmos", w=16, l=0.5, ng=4)
@@ -520,11 +521,11 @@ def driver(x, cap_y):
 
     start = Row(left, loads.bottom() - 2.0 - 10.7, ["ENB", "kick"],
                 [("VSS", 0.3, 0.9), ("gpp", 1.3, 1.9), ("gpn", 2.3, 2.9), ("gnp", 7.3, 8.1), ("gnn", 8.5, 9.3),
-                 ("VDD", 9.7, 10.7)])
+                 ("kvdd", 9.7, 10.7)])
     start.add(SMALL_N, ("VSS", "gpp"), "ENB")
     start.add(SMALL_N, ("VSS", "gpn"), "ENB")
-    start.add(KICK_N, ("gnp", "VDD", "gnp"), "kick")
-    start.add(KICK_N, ("gnn", "VDD", "gnn"), "kick")
+    start.add(KICK_N, ("gnp", "kvdd", "gnp"), "kick")
+    start.add(KICK_N, ("gnn", "kvdd", "gnn"), "kick")
     start.close()
 
     # The bias and preset sources stand in a second column under the output cap, and the
@@ -532,8 +533,8 @@ def driver(x, cap_y):
     # channel of its own. Nets that the columns share are linked in Metal4 at 0 to 8 um.
     beside = output[0] + 19.0
     bias = Row(beside, 2.0, ["IDRV", "rep", "ENB", "preset"],
-               [("VSS", 0.3, 1.0), ("IDRV", 5.4, 6.0), ("pg", 6.4, 7.0), ("sinks", 7.4, 8.0), ("prep", 8.4, 9.0),
-                ("rep", 9.4, 10.0), ("sense", 10.4, 11.0), ("pb", 11.4, 12.0)])
+               [("VSS", 0.3, 1.0), ("linkm", 4.4, 5.0), ("IDRV", 5.4, 6.0), ("pg", 6.4, 7.0), ("sinks", 7.4, 8.0),
+                ("prep", 8.4, 9.0), ("rep", 9.4, 10.0), ("sense", 10.4, 11.0), ("pb", 11.4, 12.0)])
     bias.add(SMALL_N, ("VSS", "IDRV"), "ENB")
     bias.add(INPUT_N, fingers("VSS", "IDRV", 1), "IDRV")
     bias.add(MIRROR_N, ["VSS", "pg", "VSS", "pg"], "IDRV")
@@ -542,7 +543,8 @@ def driver(x, cap_y):
     bias.add(REPLICA_N, ("VSS", "rep"), "rep")
     bias.add(WIDE_N, ("VSS", "rep"), "ENB")
     bias.add(SENSE_N, ("VSS", "sense"), "rep")
-    bias.add(SWITCH_N, ("prep", "pb"), "preset")
+    bias.add(LINK_N, ("prep", "linkm"), "preset")
+    bias.add(LINK_N, ("linkm", "pb"), "preset")
     bias.close()
 
     source = Row(beside, bias.bottom() - 2.0 - 7.7, ["pg", "prep", "ENI"],
@@ -582,28 +584,29 @@ def driver(x, cap_y):
     logic_n.add(LOAD_N, ("VSS", "pb", "VSS"), "amir")
     logic_n.close()
 
-    logic_p = Row(third, logic_n.bottom() - 2.0 - 15.7,
+    logic_p = Row(third, logic_n.bottom() - 2.0 - 16.7,
                   ["sense", "done", "done_b", "sense_b", "ENB", "pdl", "pdlb", "pdlc", "pg", "FBI", "ref"],
                   [("VDD", 0.3, 1.3), ("sense_b", 1.7, 2.3), ("lat1", 2.7, 3.3), ("done", 3.7, 4.3),
                    ("lat2", 4.7, 5.3), ("done_b", 5.7, 6.3), ("lat3", 6.7, 7.3), ("kick", 7.7, 8.3),
                    ("pdlb", 8.7, 9.3), ("pdlc", 9.7, 10.3), ("pr1", 10.7, 11.3), ("preset", 11.7, 12.3),
-                   ("atail", 12.7, 13.3), ("amir", 13.7, 14.3), ("pb", 14.7, 15.3)], tie="VDD")
-    logic_p.add(WIDE_P, ("VDD", "sense_b"), "sense")
+                   ("atail", 12.7, 13.3), ("amir", 13.7, 14.3), ("pb", 14.7, 15.3), ("kvdd", 15.7, 16.3)], tie="VDD")
+    logic_p.add(SMALL_P, ("VDD", "sense_b"), "sense")
     logic_p.add(WIDE_P, ("VDD", "lat1"), "done_b")
     logic_p.add(WIDE_P, ("lat1", "done"), "ENB")
     logic_p.add(WIDE_P, ("VDD", "lat2"), "done")
     logic_p.add(WIDE_P, ("lat2", "done_b"), "sense_b")
-    logic_p.add(STACK_P, ("VDD", "lat3", "VDD"), "ENB")
-    logic_p.add(STACK_P, ("lat3", "kick", "lat3"), "done")
+    logic_p.add(DETECT_P, ("VDD", "lat3"), "ENB")
+    logic_p.add(DETECT_P, ("lat3", "kick"), "done")
     logic_p.add(DETECT_P, ("VDD", "pdlb"), "pdl")
-    logic_p.add(WIDE_P, ("VDD", "pdlc"), "pdlb")
-    logic_p.add(DETECT_P, ("VDD", "pr1"), "ENB")
-    logic_p.add(DETECT_P, ("pr1", "preset"), "pdlc")
+    logic_p.add(SMALL_P, ("VDD", "pdlc"), "pdlb")
+    logic_p.add(WIDE_P, ("VDD", "pr1"), "ENB")
+    logic_p.add(WIDE_P, ("pr1", "preset"), "pdlc")
+    logic_p.add(KICK_SUPPLY, fingers("VDD", "kvdd", 2), "ENB")
     logic_p.add(TAIL_P, fingers("VDD", "atail", 4), "pg")
     logic_p.add(PAIR_P, fingers("atail", "amir", 2), "FBI")
     logic_p.add(PAIR_P, fingers("atail", "pb", 2), "ref")
     logic_p.close()
-    nwell(logic_p, 15.5)
+    nwell(logic_p, 16.5)
 
     dividers = Row(third, logic_p.bottom() - 2.0 - 7.6, [],
                    [("FBI", 1.6, 2.2), ("sensb", 2.6, 3.2), ("VDD", 3.6, 4.2), ("ref", 4.6, 5.2), ("refb", 5.6, 6.2),
@@ -619,13 +622,13 @@ def driver(x, cap_y):
     thirds = [logic_n, logic_p, dividers]
     rows = column + second + thirds
     bottom = min(start.bottom(), source.bottom(), dividers.bottom())
-    shared = ["rep", "pb", "kick", "sense", "preset", "pg"]
-    channel(["VSS", "VDD", "ENI", "ENB", "FBO", "rep", "pb", "kick"], left - 19.0, start.bottom(), pair_p.y + 7.6,
+    shared = ["rep", "pb", "kick", "sense", "preset", "pg", "kvdd"]
+    channel(["VSS", "VDD", "ENI", "ENB", "FBO", "rep", "pb", "kick", "kvdd"], left - 20.5, start.bottom(), pair_p.y + 7.6,
             column)
     channel(["VSS", "VDD", "ENI", "ENB", "IDRV", "rep", "pb", "sense", "preset", "pg", "prep"], output[0] - 3.0,
             source.bottom(), bias.y + 12.2, second)
     channel(["VSS", "VDD", "ENI", "ENB", "FBI", "pb", "kick", "sense", "preset", "pg", "pdl", "sensb", "refb",
-             "sense_b", "done", "done_b", "pdlb", "pdlc", "amir", "ref"], third - 33.0, dividers.bottom(),
+             "sense_b", "done", "done_b", "pdlb", "pdlc", "amir", "ref", "kvdd"], third - 34.5, dividers.bottom(),
             logic_n.y + 14.6, thirds)
     for index, net in enumerate(shared):
         first, last = trunks[net][0], trunks[net][-1]
