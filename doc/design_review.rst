@@ -315,7 +315,9 @@ test, and "open" a case that is not closed.
        broken between FBO and FBI. A replica of the PMOS drives the gates for about 6 ns after
        EN so that the loop starts near its final level.
      - row driver_stability (at least 45 deg) at every corner; ``make mismatch-burst`` with
-       eight fixed-seed samples at ss_hot and at ff_low_hot_bcs, recorded in the mismatch note
+       eight fixed-seed samples at ss_hot and at ff_low_hot_bcs, recorded in the mismatch note:
+       -8.77 dBm or more in every sample and dp within 0.494 to 0.546 V (on 8debb1c);
+       ``make stability-mismatch``
    * - DR27
      - The driver's kick was an unlatched loop that stopped 60 mV short of the replica level,
        and the dummy phase carried no Miller load.
@@ -324,14 +326,23 @@ test, and "open" a case that is not closed.
        once a wake-up. A 1.5 um sense device at a ninth of the replica density trips 170 to
        207 mV below rep. The dummies still carry no Miller load: the driven gates see Cgd times a
        gain of about 3 (76 and 91 fF of Cgd, so about 0.5 pF), which is stated here and in the
-       datasheet, and the carrier bench reads suppression with that imbalance in place.
+       datasheet, and the carrier bench reads suppression with that imbalance in place. In a
+       scratch run of six samples at tt on the schematic core of 3f8e955, caps of 228 and 273 fF on the
+       dummy gates moved the worst suppression from 42.16 to 42.18 dB. With the sense gate
+       moved by 24 mV each way (about 4 sigma, a source in a scratch copy of the core), the
+       kick ended within 0.4 ns of its nominal end and the envelope settled at the same time at
+       every corner (scratch runs of enable, bias and core from sleep, on the circuits of 3f8e955).
      - row kick_trip_margin (at least 100 mV) at every corner; rows carrier_suppression and
        on_off; the mismatch burst
    * - DR28
      - After 3 ns of sleep the second burst settled 5 to 6 ns later than from a long sleep.
      - high
-     - See the restart note and the failures. ``make restart`` runs the burst after 3, 10, 30
-       and 100 ns of sleep at the four corners.
+     - The bias reference's start-up node start kept the charge of the last burst, because only
+       a weak pull-up lifted it in sleep, so the reference waited and then overshot. A PMOS on
+       ENI now holds start at VDD in sleep, and the enable cell's release capacitor is emptied
+       by a 4 um NMOS, which a 3 ns sleep at ss_cold did not manage with 1 um. Wake-up after 3
+       to 100 ns of sleep is within 0.31 ns of the long-sleep wake-up at every corner, and every
+       second burst matches 100 chips (``make restart`` on the circuits of 8debb1c).
      - ``make restart``, recorded in the restart note and the datasheet
    * - DR30
      - A bench run after ``make layout`` simulated the previous extraction.

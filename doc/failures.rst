@@ -719,3 +719,39 @@ Warnings read as failures
    as a simulation failure, and the PSP models warn so about their internal noise nodes in
    every operating point. It now fails on ngspice's error lines, aborted runs and "timestep too
    small" only, and on a non-zero exit.
+
+Restart
+-------
+
+Each entry was found by the restart bench (``make restart``), which enables the transmitter for
+40 ns, lets it sleep and enables it again, with nodes of the bias, VCO, enable cell and core saved
+in scratch copies of the bench.
+
+Bias start-up disarmed by a short sleep
+   After 3 ns of sleep the second burst woke in 17.38 ns at tt and 17.87 ns at ss_cold, against
+   11.79 and 13.98 ns for the first burst of the same run. The reference's start-up acts while its
+   node start is high, and in sleep only the weak pull-up of a few microamperes lifted start
+   again, at about 0.17 V/ns at tt. start was at 0.27 V at the second EN rise (1.20 V after a long
+   sleep), so the reference waited 4.9 ns for start to reach about 1 V and then overshot (ref_gate
+   at 0.41 V against 0.30 V final). Every output of the bias followed, so the VCO swing came up
+   0.9 dB high and RFOUT 3.2 dB high when the key opened, and both decayed over about 15 ns. A
+   1 um PMOS on ENI now holds start at VDD in sleep.
+
+Release brought forward by a short sleep at ss_cold
+   With start held, the second burst at ss_cold woke 1.5 ns early (12.55 against 14.06 ns),
+   because its chip 1 came 1.5 ns early. The enable cell's 600 fF release capacitor, discharged by
+   a 1 um NMOS, still held 0.14 V at the second EN rise. The discharge NMOS is now 4 um, and the
+   capacitor is under 1 mV within 2 ns of EN falling at ss_cold. With both changes and the
+   driver of this tree, wake-up after 3 to 100 ns of sleep is within 0.31 ns of the long-sleep
+   wake-up at every corner (``make restart`` on the circuits of 8debb1c, the restart note).
+
+Start hold lifting the first start at ff_hot (open)
+   The 1 um start hold also moves the first start from sleep at ff_hot, where the weak pull-up
+   had held start at only 1.28 V against the leakage of xsense. start now begins at VDD and,
+   through the hold's overlap, rises to 1.45 V against 1.40 V as ENI rises, so the reference
+   starts harder and dips deeper afterwards (70 against 73 uA at 8 ns). bias_start went from
+   17.40 to 17.90 ns and vco_start from 8.90 to 9.90 ns there, both far inside their 30 ns
+   limits. A 0.3 um hold gave 17.80 and 8.90 ns in a scratch run of the bias and tuning benches
+   at ff_hot, but it was not run through the restart, mismatch and crossing records, so the
+   tree keeps the 1 um hold with which they were made.
+
