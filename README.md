@@ -63,18 +63,23 @@ as the bench's numerics read the carrier (see `doc/failures.rst`, integration me
 step). The carrier bench holds the bias, the LO buffer and the core in their enabled operating
 point, driven by a 4.00 GHz sine at the VCO's swing, so it has no VTUNE (see the design
 notes). The model rows compare the model with the whole transmitter on the same 40 chips (see
-Model). lockup_escape is the project's own row
+Model). lockup_escape, driver_stability and kick_trip_margin are the project's own rows
 (signoff/gazmit.toml), the rest are the specification's. Sign-off's own table labels every row
 "schematic", also where the run's netlist holds the extracted core, which the From column reads
-from each run's files. Every row that is not met, and every part not built yet, stands in
-`signoff/pending` with its reason. At the seven crossings of the specification's ranges that
-the four sign-off corners do not cover, every row that the crossings run measures is met
-(`doc/crossings.rst`, on the circuits of 4d694a6). Band power there is -9.57 and -9.20 dBm at
-ff, 1.08 V, 85 C with best-case and worst-case passives, short of the -9 dBm target, and
-wake-up misses the 15 ns stretch at two crossings (17.2 ns at ff, 1.08 V, 85 C with worst-case
-passives). The LFSR with its lock-up escape (156c79e) ran the logic bench and the lock-up bench
-at the seven crossings again: 100 of 100 chips from the seed and an escape within 1 to 3
-chips at each.
+from each run's files (the core's line in each run's cells.spice). Every row that is not met,
+and every part not built yet, stands in `signoff/pending` with its reason. At the eight
+crossings of the specification's ranges that the four sign-off corners do not cover, every row
+that the crossings run measures is met (`doc/crossings.rst`, on the circuits of 4e6dcc9). Band
+power there is -7.78 dBm or more (ff, 1.08 V, 85 C with best-case passives), supply power
+reaches 28.0 mW at ff, 1.32 V, -20 C, the driver's loop keeps 47.1 deg or more (also at that
+point) and its kick trips 171 mV or more below the replica level. Wake-up misses the 15 ns
+stretch at two crossings (17.2 ns at ff, 1.08 V, 85 C with worst-case passives, and 15.3 ns at
+ff, 1.32 V, 85 C with worst-case passives), where the release with worst-case passives opens
+the key only 14.8 and 15.0 ns after EN (read from those crossings' burst records). Under
+mismatch, the burst's band power stays at -8.77 dBm or more over eight fixed-seed samples at
+ss_hot and at ff, 1.08 V, 85 C with best-case passives (`doc/mismatch_burst.rst`, on 8debb1c),
+and wake-up after 3 to 100 ns of sleep is within 0.31 ns of the long-sleep wake-up at every
+corner (`doc/restart.rst`, on the circuits of 8debb1c).
 
 ![Burst at tt](doc/burst_tt.png)
 
