@@ -148,17 +148,15 @@ def carrier(args):
     return {"suppression_db": suppression, "on_off_db": on_off, "carrier_ghz": carrier / 1e9}
 
 
-def burst(args):
-    table = read_wrdata(folder(args) / "burst.txt", columns=["v(rfout)", "isup", "v(vsup)"])
-    time = table["time"]
-    rfout = table["v(rfout)"]
-    vco = column(table, "v(xdut.tankp)", "v(tankp)") - column(table, "v(xdut.tankn)", "v(tankn)")
-    at = enable_at(table, args)
-    edges, period = measure.chip_edges(time, column(table, "v(xdut.ck)", "v(ck)"), after=at)
-    latency = measure.clock_to_data(time, edges, column(table, "v(xdut.d)", "v(d)"), period)
-    reference = prbs.chips(CHIPS)
-    values = measure.chip_phasors(time, rfout, vco, edges[:CHIPS], period, latency)
-    decided = measure.recover_chips(values, reference)
+def judged_burst(time, rfout, vco, clock, data, at, bench):
+    """Chips, wake-up and band window of one burst from the enable edge at.
+
+    Returns (edges, period, latency, decided chips, wake-up, final envelope, band start, band stop).
+    """
+    edges, period = measure.chip_edges(time, clock, after=at)
+    latency = measure.clock_to_data(time, edges, data, period)
+    decided = measure.recover_chips(measure.chip_phasors(time, rfout, vco, edges[:CHIPS], period, latency),
+                                    prbs.chips(CHIPS))
     starts, envelope, chip_one = measure.chip_envelope(time, rfout, edges, period, at, latency)
     try:
         wake, final, woken = measure.wake_time(starts, envelope, chip_one, at)
@@ -170,9 +168,22 @@ def burst(args):
         woken = chip_one
         final = float(np.mean(envelope[chip_one + 59:chip_one + CHIPS]))
         wake = float(starts[chip_one + CHIPS - 1] + period - at)
-        print(f"burst: {error}, so wake_ns is the end of chip {CHIPS} as a lower bound", file=sys.stderr)
+        print(f"{bench}: {error}, so wake_ns is the end of chip {CHIPS} as a lower bound", file=sys.stderr)
     band_start = starts[min(max(woken, chip_one), chip_one + 59)]  # never later than chip 60, so a late wake leaves 40 chips
     band_stop = edges[CHIPS - 1] + latency
+    return edges, period, latency, decided, wake, final, band_start, band_stop
+
+
+def burst(args):
+    table = read_wrdata(folder(args) / "burst.txt", columns=["v(rfout)", "isup", "v(vsup)"])
+    time = table["time"]
+    rfout = table["v(rfout)"]
+    vco = column(table, "v(xdut.tankp)", "v(tankp)") - column(table, "v(xdut.tankn)", "v(tankn)")
+    at = enable_at(table, args)
+    clock = column(table, "v(xdut.ck)", "v(ck)")
+    edges, period, latency, decided, wake, final, band_start, band_stop = judged_burst(
+        time, rfout, vco, clock, column(table, "v(xdut.d)", "v(d)"), at, "burst")
+    reference = prbs.chips(CHIPS)
     power = measure.mean_between(time, table["v(vsup)"] * table["isup"], edges[58] + latency,
                                  edges[CHIPS - 1] + latency)
     carrier = measure.frequency(time, vco, band_start, band_stop)
@@ -300,23 +311,9 @@ def restart(args):
     first, fall, second = measure.restart_edges(time, table["v(en)"])
 
     # SECOND BURST
-    edges, period = measure.chip_edges(time, clock, after=second)
-    latency = measure.clock_to_data(time, edges, data, period)
+    edges, period, latency, decided, wake, final, band_start, band_stop = judged_burst(
+        time, rfout, vco, clock, data, second, "restart")
     reference = prbs.chips(CHIPS)
-    decided = measure.recover_chips(measure.chip_phasors(time, rfout, vco, edges[:CHIPS], period, latency),
-                                    reference)
-    starts, envelope, chip_one = measure.chip_envelope(time, rfout, edges, period, second, latency)
-    try:
-        wake, final, woken = measure.wake_time(starts, envelope, chip_one, second)
-    except MeasureError as error:
-        if "outside" not in str(error):
-            raise
-        woken = chip_one
-        final = float(np.mean(envelope[chip_one + 59:chip_one + CHIPS]))
-        wake = float(starts[chip_one + CHIPS - 1] + period - second)
-        print(f"restart: {error}, so wake_ns is the end of chip {CHIPS} as a lower bound", file=sys.stderr)
-    band_start = starts[min(max(woken, chip_one), chip_one + 59)]
-    band_stop = edges[CHIPS - 1] + latency
     carrier = measure.frequency(time, vco, band_start, band_stop)
     if abs(carrier / CARRIER_HZ - 1) > TRIM_TOLERANCE:
         raise MeasureError(f"the carrier is {carrier / 1e9:.4f} GHz over the chips, outside "

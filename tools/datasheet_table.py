@@ -101,7 +101,7 @@ def crossing_runs(folder):
     found = []
     for run in sorted(Path(folder).glob("*_*")):
         if run.is_dir() and (run / "spec").is_dir():
-            for bench in (run / "spec").iterdir():
+            for bench in (path for path in (run / "spec").iterdir() if path.is_dir()):
                 found += [(run, corner.name) for corner in bench.iterdir() if corner.is_dir()]
     return sorted(set(found))
 
