@@ -135,7 +135,7 @@ lock:
 	signoff lock
 
 # Every configuration is run, and the target fails when any of them fails.
-check:
+check: $(EXTRACTED)
 	status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \

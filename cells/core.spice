@@ -110,7 +110,7 @@ xmphp gpp ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmphn gpn ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as xmphp
 
 * PMOS GATE PRESET
-* The amplifier would slew the gates from VSS on its 200 uA for over 10 ns, so for about 6 ns
+* The amplifier would slew the gates from VSS on its 200 uA for about 10 ns, so for about 6 ns
 * after EN a replica of xmp at the NMOS current drives them near their final level. An RC
 * from ENI ends the preset, and the replica then draws nothing.
 xrpd ENI pdl VSS rppd w=0.5u l=39.7u  ; 20.6 kohm, preset ends 5.8 to 6.4 ns after EN

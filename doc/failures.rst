@@ -720,6 +720,25 @@ Warnings read as failures
    every operating point. It now fails on ngspice's error lines, aborted runs and "timestep too
    small" only, and on a non-zero exit.
 
+Benches and build
+-----------------
+
+Layout fault whose build remakes the extraction
+   With the core_via fault's build set to `make extracted`, the faulted copy stopped in its
+   build, because signoff extract refuses a layout that does not match its schematic, and
+   signoff counts a failed build as no catch. The extraction now removes the old netlists
+   before it runs, and the fault's build passes when the extraction succeeds or leaves no merged
+   netlist, so the faulted copy holds no netlist of the clean layout. The fault is caught by
+   lvs of the core as before (57 nets in the layout against 56 on the core of 4e6dcc9, mixp and
+   mixn unmatched).
+
+Driver output probe under the transmitter
+   The first mismatch burst lost every record with "no such vector xdut.xcore.xdriver.dp".
+   signoff renames a probe of the drawn core to its flat extracted name (xcore.xdriver_dp) only
+   where the deck holds the core itself, as the core bench does, and not below the
+   transmitter. The burst now probes xdut.xcore.xdriver_dp, and a run on the schematic core
+   would need the hierarchical name.
+
 Restart
 -------
 

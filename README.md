@@ -113,7 +113,16 @@ records).
   kick_trip_margin, the trip's distance below the replica level). The other phase drives an
   NMOS and PMOS gate-load dummy whose drains sit on the rails, so it lacks the Miller load of the
   driven gates (Cgd of 76 and 91 fF times a gain of about 3). Removing the 170 ohm shunt gave
-  1.1 to 1.6 dB more band power over the corners.
+  1.1 to 1.6 dB more band power over the corners, and the pair now carries 7.5 mA.
+- The driver's operating points in `cells/core.spice` were read as follows. dp (0.592, 0.502,
+  0.504 and 0.677 V at tt, ss_hot, ss_cold and ff_hot at the operating point, 0.594, 0.501,
+  0.507 and 0.673 V averaged over the burst's chips), the replica level rep and the kick's trip
+  margin (188, 208, 176 and 214 mV) come from the stability and burst benches of the clean-clone
+  run of 4e6dcc9. The PMOS gate levels (0.18 V at ss_hot to 0.61 V at ff_hot), the preset's end
+  (5.8 to 6.4 ns after EN) and the Cgd of the pair (76 and 91 fF at tt) come from scratch runs of
+  enable, bias and core from sleep and of the pair alone. The sleep currents of the driver's
+  logic come from a scratch sleep operating point of the core at ff_hot (see the design
+  failures).
 - The bias reference is a Delta-Vgs/R core with a follower and a PMOS mirror: the PTAT share
   over one rppd and a Vgs/R share over another sum to a current that is about flat over
   temperature, and every term scales as 1/R. A boost that flows mainly at 1.08 V and ss adds
@@ -159,9 +168,11 @@ records).
   2 ps reference than gear at the same step and takes fewer steps through the LFSR's edges.
 - The divider's first divide-by-2 is a CML master-slave pair AC coupled to the tank, followed
   by a CML-to-CMOS converter and one TSPC stage.
-- KEYON is KEY gated by the divider's release (10.3 to 13.9 ns after EN over the corners, from
-  the burst records of the run of 8102f2a), so every burst starts spread and the wake-up time
-  includes the release. Chip 1 lasts 2 to 3 ns.
+- KEYON is KEY gated by the divider's release (10.4 to 14.0 ns after EN over the corners, from
+  the burst records of the run of 4e6dcc9), so every burst starts spread and the wake-up time
+  includes the release. Chip 1 lasts 2 to 3 ns. Sleep clears the bias reference's start-up node
+  and the release delay, so a burst after a sleep of 3 ns or more wakes as one after a long
+  sleep (`doc/restart.rst`).
 - The core (mixer, key switch and driver) is drawn by `tools/layout_core.py`: the mixer's LO
   pair and quad interdigitated about a common centroid with dummies at the row ends, in a
   channel mirrored about the tail, the key switch mirrored about its shunt, and the driver
@@ -202,19 +213,20 @@ runs its blocks through the corner's header and netlist:
    window's end against the reference. band_error_db compares the model for exactly those
    chips.
 
-In the clean-clone run of 8102f2a the model agreed with the transistors within 0.19 dB at every
-corner (0.19, 0.19, 0.18 and 0.02 dB at tt, ss_hot, ss_cold and ff_hot, against the
+In the clean-clone run of 4e6dcc9 the model agreed with the transistors within 0.21 dB at every
+corner (0.21, 0.16, 0.13 and 0.06 dB at tt, ss_hot, ss_cold and ff_hot, against the
 specification's 1.5 dB). The network from the mixer to RFOUT falls by about 2 dB from 3.5 to
-4.5 GHz and rises by 3.1 to 3.5 dB at 2.5 GHz, which lifts the lower sidelobe of the spectrum to
--9.97 to -10.36 dB of its peak. The model's -10 dB bandwidth of the full period is therefore
-1.47 to 1.48 GHz at three corners, and 2.18 GHz at ss_hot, where that sidelobe comes just inside
-10 dB and counts as the outermost point. Both meet the 1.3 GHz stretch row.
+4.5 GHz and rises at 2.5 GHz, which lifts the lower sidelobe of the spectrum to about -10 dB of
+its peak (-9.97 to -10.36 dB in the run of 8102f2a). The model's -10 dB bandwidth of the full
+period is therefore 1.48 GHz at tt and ff_hot, and 2.21 and 2.20 GHz at ss_hot and ss_cold,
+where that sidelobe comes just inside 10 dB and counts as the outermost point. Both meet the
+1.3 GHz stretch row.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
-`doc/spectrum_tt.png` is drawn by `tools/plot_spectrum.py` from the model bench's run at tt in
-that clean-clone run: the model's spectrum of the 40 chips against the FFT bins of RFOUT over
-the same window.
+`doc/spectrum_tt.png` is drawn by `tools/plot_spectrum.py` from the model bench's run at tt of
+`make spectra` on 16a485f: the model's spectrum of the 40 chips against the FFT bins of RFOUT
+over the same window.
 
 Records too long for CI use the model with the block figures of one model bench run at tt:
 the full period and OOK at 20 kbps, 1 Mbps and 10 Mbps, with EN following the data so that
