@@ -316,8 +316,9 @@ test, and "open" a case that is not closed.
        EN so that the loop starts near its final level.
      - row driver_stability (at least 45 deg) at every corner; ``make mismatch-burst`` with
        eight fixed-seed samples at ss_hot and at ff_low_hot_bcs, recorded in the mismatch note:
-       -8.77 dBm or more in every sample and dp within 0.494 to 0.546 V (on 8debb1c);
-       ``make stability-mismatch``
+       -8.77 dBm or more in every sample and dp within 0.494 to 0.546 V (on 8debb1c), where the
+       open-loop driver had given dp of 0.452 to 0.516 V at ss_hot (sigma 25 mV, against
+       7.3 mV now, make mismatch-burst on a17ed7e); ``make stability-mismatch``
    * - DR27
      - The driver's kick was an unlatched loop that stopped 60 mV short of the replica level,
        and the dummy phase carried no Miller load.
@@ -361,8 +362,10 @@ test, and "open" a case that is not closed.
      - The core bench biased the drawn core with ideal tt currents at every corner.
      - low
      - The core bench takes IMIX and IDRV from the bias cell at the run's corner, enabled from
-       the operating point, and prints both currents.
-     - row core_on_off at every corner (core configuration)
+       the operating point, and prints both currents. They come within 1.4 % of the bias
+       bench's, and the bench costs about 0.9 core-minutes more a CI run.
+     - row core_on_off at every corner (core configuration): 52.2, 50.9, 51.2 and 52.8 dB at
+       tt, ss_hot, ss_cold and ff_hot in the clean-clone run of 4e6dcc9
    * - DR33
      - Sign-off's table labels rows of the extracted core as schematic.
      - low

@@ -136,15 +136,15 @@ records).
   stays on and the LO buffer and core draw 17 % over tt, and three attempts on the boost's
   sense did not hold every other point within 15 %. Under eight fixed-seed mismatch samples
   of the bias bench the blocks spread far wider than the reference alone suggested, because
-  the samples also draw the blocks' own mirrors: the LO buffer spans -11.8 to +16.0 % of tt
-  at tt and reaches -24.0 % at ff, 1.08 V, 85 C with worst-case passives
-  (`records/bias_mismatch.toml`, doc/failures.rst).
+  the samples also draw the blocks' own mirrors: the LO buffer spans -13.9 to +15.1 % of tt
+  at tt and reaches -26.2 % at ff, 1.08 V, 85 C with worst-case passives
+  (`records/bias_mismatch.toml` on the circuits of 2810c71, doc/failures.rst).
 - At 1.08 V the mixer tail's current is set by the LO pair's on resistance rather than by
   IMIX, so the LO pair is 96 um wide. With the Delta-Vgs/R reference the tail alone still
-  gives -13.9 % of tt at ss_hot, -17.7 % at ss_cold and +19.0 % at ff_hot, where at L 0.13 it
-  gains with its 0.42 V of Vds, while the core as a whole holds within 11 % (scratch copies of
-  the bias bench on the circuits of f2253ce, extracted core). This stays open in
-  `signoff/pending`.
+  gives -14.4 % of tt at ss_hot, -18.4 % at ss_cold and +19.2 % at ff_hot, where at L 0.13 it
+  gains with its 0.42 V of Vds, while the core as a whole holds within 11 % (a scratch copy of
+  the bias bench with an ammeter in the tail of the schematic core, on the circuits of
+  8debb1c). This stays open in `signoff/pending`.
 - The LFSR escapes the all-zero state, where x^15 + x^14 + 1 would hold for ever and send an
   unspread carrier. A pseudo-NMOS NOR of the fifteen stages, whose weak load is off while RST
   is high, rises only when every stage is low, and then sets stage 1 through its own reset as
