@@ -151,14 +151,14 @@ xmlb2 done_b done VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xmlb3 done_b sense_b lat2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xmla3
 xmlb4 lat2 done VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xmla3
 * KICK
-xmkn1 kick done VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; ends the kick in 50 ps
+xmkn1 kick done VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; twice minimum for the follower gates
 xmkn2 kick ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as xmkn1
 xmkp1 kick done lat3 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; two in series into the follower gates
 xmkp2 lat3 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as xmkp1
 * The followers draw from a supply that sleep opens, because with VDD on their drains they
 * leaked 150 nA at ff_hot.
 xmkvdd kvdd ENB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; carries both followers, open in sleep
-xmkp kvdd kick gnp VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; about 3 mA into 1.5 pF
+xmkp kvdd kick gnp VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; lifts 1.3 pF of coupling cap and the gate
 xmkn kvdd kick gnn VSS sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; as xmkp
 
 * SLEEP HOLDS
