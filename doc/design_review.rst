@@ -324,8 +324,8 @@ test, and "open" a case that is not closed.
        and the dummy phase carried no Miller load.
      - high
      - The sense sets a NOR latch that sleep clears, and the kick is NOR(done, ENB), so it fires
-       once a wake-up. A 1.5 um sense device at a ninth of the replica density trips 170 to
-       207 mV below rep. The dummies still carry no Miller load: the driven gates see Cgd times a
+       once a wake-up. A 1.5 um sense device at a ninth of the replica density trips 176 to
+       214 mV below rep at the corners (clean-clone run of 4e6dcc9) and 171 mV or more at the crossings. The dummies still carry no Miller load: the driven gates see Cgd times a
        gain of about 3 (76 and 91 fF of Cgd, so about 0.5 pF), which is stated here and in the
        datasheet, and the carrier bench reads suppression with that imbalance in place. In a
        scratch run of six samples at tt on the schematic core of 3f8e955, caps of 228 and 273 fF on the

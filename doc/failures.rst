@@ -382,7 +382,8 @@ Filter cap on FBI
    A 54 fF cap on FBI put the second pole near 100 MHz and the phase margin at 33 deg at
    ff_hot. Without it, and with the divider at 10 and 20 kohm, the schematic gave 52 to 72 deg,
    and the extracted core 41.6 deg at ff_hot, where the wiring of FBI adds its share. At 5 and
-   10 kohm the extracted core gives 51.4 to 70.4 deg (stability bench at the four corners).
+   10 kohm the extracted core gives 51.4 to 70.4 deg (stability bench at the four corners), and
+   51.9 to 72.6 deg on the final circuits (clean-clone run of 4e6dcc9).
 
 PMOS gates preset only while the kick ran
    A replica of the PMOS at the NMOS current drove the gates only while the NMOS kick ran,
