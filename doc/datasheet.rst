@@ -79,8 +79,13 @@ Each row comes from the sign-off benches at the four corners of the specificatio
 and 85 C with best-case passives. Min and max also take in the crossings of the specified
 ranges (ff at 1.08 V, ss with best-case passives, ff at 1.32 V with worst-case passives and
 ff at 1.32 V and -20 C), where those benches ran. "Extracted core" means the schematic blocks
-with the drawn core simulated from its extraction, which the generator reads from the core's
-line in each run's netlist. Sign-off's own table labels those rows "schematic" all the same.
+with the drawn core simulated from its Magic extraction, with the parallel fingers of each
+transistor merged into one device of ng fingers, as the kit's model expects, and every
+extracted capacitor kept (``tools/merge_fingers.py``, which ``make extracted`` runs on
+Magic's netlist). A netlist that keeps each finger as a device of its own counts each
+finger's outer fringe capacitance again and reads lower band power. The generator of the tables
+below reads which netlist a row used from the core's line in each run's netlist; sign-off's own
+table labels those rows "schematic" all the same.
 Carrier suppression and on/off ratio take min and max over the 30 mismatch samples of every
 corner, from the bias, LO buffer and core in their enabled operating point with the LO from a
 4.00 GHz sine at the VCO's swing. Every burst and model figure is taken at 4.00 GHz with VTUNE
