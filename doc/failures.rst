@@ -523,7 +523,10 @@ Opens and shorts in the straps
 
 Well and latch-up rules in the driver
    The NWell came too close to the NMOS row (NW.d), and a 34 um PMOS row had one ntap (LU.a). The
-   rows are 2 um apart with an ntap every 12 um.
+   rows are 2 um apart with an ntap every 12 um. The kick's logic row had ptaps only in the strip
+   under its ten gate straps, 26 um from the top of the delay capacitor's 15 um finger (LU.b, for
+   each part of an N+ active; the kit's deck, which tests each active shape as a whole, passed
+   it). A second ptap strip now stands 1 um above that finger.
 
 On/off ratio of the first drawn core
    The first extraction gave 36.5 dB at tt against 89.4 dB on the schematic without wire

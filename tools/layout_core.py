@@ -157,13 +157,17 @@ def boxes(cell, layer):
 # ROWS
 # Every device of a row stands on one baseline. Source and drain stripes rise in Metal1 to
 # horizontal Metal2 straps over or above the row, and each gate is contacted below the active
-# area and drops in Metal1 to its own strap under the row. A tie strip closes the row.
+# area and drops in Metal1 to its own strap under the row. A tie strip closes the row, and a row
+# whose tall devices stand far above that strip takes a second one over it.
 
 class Row:
-    def __init__(self, x, y, gates, straps, tie="VSS", gap=0.6):
+    def __init__(self, x, y, gates, straps, tie="VSS", gap=0.6, above=None):
         self.x, self.y, self.cursor, self.gap = x, y, x, gap
         self.gate_nets, self.strap_list, self.tie = gates, straps, tie
         self.straps = []
+        # The second tie strip has its top this far above the baseline, and the tie net's own
+        # stripes rise into it.
+        self.above = above
 
     def add(self, name, nets, gate, tie=False):
         cell = cells[name]
@@ -185,7 +189,10 @@ class Row:
         self.cursor += max(b[2] for b in body) - left + self.gap
 
     def strap_y(self, net):
-        return [(self.y + y0, self.y + y1) for strap_net, y0, y1 in self.strap_list if strap_net == net]
+        spans = [(self.y + y0, self.y + y1) for strap_net, y0, y1 in self.strap_list if strap_net == net]
+        if self.above is not None and net == self.tie:
+            spans.append((self.y + self.above - 0.97, self.y + self.above - 0.03))  # its Metal1
+        return spans
 
     def gate_y(self, net):
         if net not in self.gate_nets:
@@ -241,8 +248,15 @@ class Row:
             y0, y1 = self.gate_y(net)
             self.straps.append((net, wire(net, "M2", self.x, y0, right, y1)))
 
-        # TIE STRIP
-        y0 = self.y - 1.4 - len(self.gate_nets)
+        self.tie_strip(self.y - 1.4 - len(self.gate_nets))
+        if self.above is not None:
+            self.tie_strip(self.y + self.above, 0.03)
+
+    def tie_strip(self, y0, inset=0.15):
+        """Taps of the tie net in a strip whose top edge is at y0, under a strap of their own. The
+        strip's Metal1 stands inset from its edges; the upper strip's spans the taps' own Metal1
+        (inset 0.03), so that the stripes that rise into it leave no notch."""
+        right = self.cursor - self.gap
         name, width, pitch = (PTAP, 4.0, 4.6) if self.tie == "VSS" else (NTAP, 2.0, 12.0)
         count = max(1, int((right - self.x + 0.6) // pitch))
         spots = [self.x + index * pitch for index in range(count)]
@@ -251,7 +265,7 @@ class Row:
         for spot in spots:
             top.add(gdstk.Reference(cells[name], (spot, y0 - 1.0)))
         stop = spots[-1] + width
-        wire(self.tie, "M1", self.x + 0.2, y0 - 0.85, stop - 0.2, y0 - 0.15)
+        wire(self.tie, "M1", self.x + 0.2, y0 - 1.0 + inset, stop - 0.2, y0 - inset)
         self.straps.append((self.tie, wire(self.tie, "M2", self.x, y0 - 1.0, max(right, stop), y0)))
 
     def bottom(self):
@@ -560,11 +574,14 @@ def driver(x, cap_y):
     nwell(source, 7.9)
 
     third = max(bias.cursor, source.cursor) + 36.0
+    # Under ten gate straps the row's tie strip lies 26 um below the top of the delay capacitor's
+    # 15 um finger, beyond the 20 um from a substrate tie that LU.b allows. A second strip 1 um
+    # above that finger serves the top of the row.
     logic_n = Row(third, 2.0, ["sense", "sense_b", "done", "done_b", "ENB", "ENI", "pdl", "pdlb", "pdlc", "amir"],
                   [("VSS", 0.3, 1.0), ("sense_b", 1.6, 2.2), ("done", 2.6, 3.2), ("done_b", 3.6, 4.2),
                    ("kick", 4.6, 5.2), ("pdl", 5.6, 6.2), ("pdlb", 6.6, 7.2), ("pdlc", 7.6, 8.2),
                    ("preset", 8.6, 9.2), ("sensb", 9.6, 10.2), ("refb", 10.6, 11.2), ("amir", 11.6, 12.2),
-                   ("pb", 12.6, 13.2), ("VSS", 13.6, 14.6)])
+                   ("pb", 12.6, 13.2), ("VSS", 13.6, 14.6)], above=17.0)
     logic_n.add(SMALL_N, ("VSS", "sense_b"), "sense")
     logic_n.add(SMALL_N, ("VSS", "done"), "ENB")
     logic_n.add(SMALL_N, ("VSS", "done"), "done_b")
